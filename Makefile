@@ -1,0 +1,37 @@
+# eurus-bridge: build, tests and sign-off
+
+PYTHON ?= python3
+export TMPDIR ?= /tmp
+
+RTL := rtl/sar_weights_pkg.sv rtl/sar_logic.sv
+CIRCUITS := $(wildcard analog/*.spice)
+
+.PHONY: all rtl weights test convert signoff clean
+
+all: rtl weights
+
+rtl: build/rtl/sar_cosim.vvp
+
+build/rtl/sar_cosim.vvp: $(RTL) cosim/sar_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+# reset weights from a tt simulation of the loaded array; signoff compares them with rtl/
+weights: build/weights/sar_weights_pkg.sv
+
+build/weights/sar_weights_pkg.sv: scripts/gen_weights.py scripts/cdac_weights.sp $(CIRCUITS)
+	mkdir -p $(dir $@)
+	$(PYTHON) scripts/gen_weights.py --out $@
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+# main job: the eight DC levels through the whole converter at tt
+convert: rtl
+	signoff sim signoff/sar_adc.toml converter --corner tt
+
+signoff: all
+	signoff run signoff/sar_adc.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the specification and the
+plan. Each finding below was worked through for the plan as it then stood, and the plan was
+fixed. No limit was eased. A later round on the plan added R2-1 to R2-3. The last column names
+the bench, test or row that covers the finding, or the part that will bring it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - The bridge node touches only capacitors, so a deck with the array has no operating
+       point. A reset to the top plate or to ground lets it swing to -0.7 V or -1.48 V in hold.
+     - breaks the converter
+     - The node is a port (mid_p, mid_n), reset to vref by a pfet in sar_bootstrap while smp is
+       high. It stays between about 0.02 V and 1.5 V at any code.
+     - Every bench with the array runs without a shunt resistor. The converter bench prints
+       mid_min_v and mid_max_v, held by the rows bridge_node_low and bridge_node_high.
+   * - DR-2
+     - The common mode falls to about 0.02 V by the last decision, so nine decisions lie below
+       0.15 V. A comparator measured only at 0.75 V can miss SNDR with every row passing.
+     - fails a row unseen
+     - The comparator rows run at vcm 0, 0.05, 0.15, 0.45, 0.75 and 0.8 V, and the model takes
+       noise and offset at each decision's own common mode.
+     - comparator and comparator_noise benches over that list. The model comes later and is
+       listed as pending.
+   * - DR-3
+     - With plain top-plate sampling the range is about ±1.45 V, so the top 30 codes never occur.
+     - fails the specification
+     - Range extension: C6 samples the input on its bottom plate through sar_range_driver and
+       returns to vref when sampling ends.
+     - The converter bench converts ±1.47 V (±0.98 FS). The model's INL record comes with the
+       model.
+   * - DR-4
+     - The raw step is 0.47 LSB, so quantisation of the 10-bit output is 0.935 mV rms and the
+       first budget missed its own 59.5 dB.
+     - degrades margin
+     - Budget re-booked with 0.36 mV for every other term combined.
+     - The model bench will print its noiseless SNDR beside sndr_db (pending with the model).
+   * - DR-5
+     - Two 192-bit weight banks clocked at full rate cost about 70 uW, over the 60 uW row.
+     - fails a row by its measurement
+     - Both banks are clock-gated with kit gating cells, and logic power comes from
+       report_power on the routed design with activity from a mode-00 run.
+     - The power bench prints analog_uw now. The routed logic and its report come with the
+       weight bank and the flow (pending).
+   * - DR-6
+     - A weight load takes 192 clocks, and leaving the load mode early would commit garbage.
+     - fails the logic bench or the agreement row
+     - A 192-bit staging register is committed only after exactly 192 bits, at a conversion
+       boundary.
+     - Comes with the weight load and its logic bench (pending).
+   * - DR-7
+     - A record read LSB first passes every refusal, and oversized weights wrap the
+       accumulator so dout reads 0 instead of 1023.
+     - breaks the converter after calibration
+     - The solver checks weights before packing, and the accumulator saturates.
+     - The accumulator saturates in sar_logic now (20-bit signed). The solver tests and the
+       logic bench case with the largest weights come with the solver and the weight load
+       (pending).
+   * - DR-8
+     - The reset weights come from a tt run, and a stale package fails the levels rows at the
+       other corners.
+     - fails a row
+     - The reset weights are a generated package, rebuilt in CI and compared with the
+       committed copy. The non-scaling top-plate parasitic is budgeted at 2% of CT.
+     - [[rebuilt]] on rtl/sar_weights_pkg.sv, and the levels row at ss and ff.
+   * - DR-9
+     - The off switch holds up to 1.4 V from D5 on and leaks and couples into the held charge.
+     - degrades margin
+     - Port vinx drives a dummy sized like the main switch.
+     - The switch bench reads the held value at the last decision's instant with the input
+       still moving.
+   * - DR-10
+     - Reset into track leaves the boost capacitor uncharged, and a failed operating point
+       leaves the SR latch metastable.
+     - breaks the first conversions
+     - The logic resets into hold, and the first conversion after reset keeps dv low.
+     - The converter bench starts from power-up with rst_n low and prints first_dv, held by the
+       row first_conversion_flagged. tests/rtl/tb_sar_logic.sv checks the same in RTL.
+   * - DR-11
+     - INL from the 4096-sample record has about 2.9 hits per code and never sees the end codes.
+     - degrades margin
+     - INL has its own code-density record of at least 2^17 samples, slightly beyond full scale.
+     - Comes with the model (pending).
+   * - R2-1
+     - Charge on the nonlinear top-plate capacitance (comparator gates, switch junctions) differs
+       between sampling and the last decision, where both plates sit near ground. The error is a
+       nonlinear function of the input that weights cannot remove, and no bench saw it.
+     - fails a row unseen
+     - To be settled by measurement: the top-plate charge curve sets the size of the error. The
+       switch bench is to step the array to the last decision's common mode, and the model's
+       switch polynomial is to be fitted to the held differential plus the known DAC steps.
+     - Open and listed in signoff/pending.
+   * - R2-2
+     - D4 is nearly always the complement of D5, so a 128-sample record can leave the fit
+       singular and the solver refuses a good chip as ill-conditioned.
+     - fails production test
+     - Add W5 = 2 W4 as a weighted equation (both capacitors are in the LSB array) and check
+       conditioning afterwards. Test 128-sample fits over several mismatch draws and phases.
+     - Comes with the solver (pending).
+   * - R2-3
+     - W6 and W5 are nominally almost equal, so the order check before packing rejects good
+       chips whose single-unit C5 is low and whose bridge is high.
+     - fails production test
+     - No order check between W6 and W5; each keeps its own band. A solver test with W5 just
+       above W6 must be accepted.
+     - Comes with the solver (pending).

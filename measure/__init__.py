@@ -1,0 +1,1 @@
+"""Measurements that turn bench output into the figures signoff judges."""

@@ -1,0 +1,104 @@
+"""Codes of the whole converter read from its output pins, against the sampled input."""
+
+import numpy as np
+
+from measure.waveform import MeasureError, read_declared, read_wrdata, report, run_main, signoff_path, sample_at
+
+BITS = 10
+DOUT = [f"v(dout{bit})" for bit in range(BITS - 1, -1, -1)]
+
+
+def crossings(time, values, level, rising):
+    """Instants where values cross level in one direction, linearly interpolated."""
+    above = values > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def read_code(time, columns, instant, vdd):
+    code = 0
+    for name in DOUT:
+        code = 2 * code + int(sample_at(time, columns[name], instant)[0] > vdd / 2)
+    return code
+
+
+def conversions(columns, smp="v(xadc.smp)"):
+    """One entry a conversion: its sampling instant, held differential input and published code.
+
+    The code is None where dv stayed low between this conversion's sampling edge and the next one.
+    """
+    time = columns["time"]
+    vdd = float(np.median(columns["v(vdd)"][len(time) // 2:]))
+    if vdd <= 0:
+        raise MeasureError("supply never came up")
+    sample_edges = crossings(time, columns[smp], vdd / 2, rising=False)
+    if len(sample_edges) == 0:
+        raise MeasureError("smp never fell: no conversion")
+    dv_rises = crossings(time, columns["v(dv)"], vdd / 2, rising=True)
+    dv_falls = crossings(time, columns["v(dv)"], vdd / 2, rising=False)
+
+    result = []
+    for index, edge in enumerate(sample_edges):
+        end = sample_edges[index + 1] if index + 1 < len(sample_edges) else time[-1]
+        rises = dv_rises[(dv_rises > edge) & (dv_rises < end)]
+        differential = float(sample_at(time, columns["v(ip_src)"] - columns["v(in_src)"], edge)[0])
+        vref = float(sample_at(time, columns["v(vref)"], edge)[0])
+        if len(rises) > 1:
+            raise MeasureError(f"two dv pulses after the sampling edge at {edge:.4g} s")
+        code = None
+        if len(rises) == 1:
+            falls = dv_falls[dv_falls > rises[0]]
+            if len(falls) == 0:
+                raise MeasureError("dv rose and never fell")
+            code = read_code(time, columns, 0.5 * (rises[0] + falls[0]), vdd)
+        result.append({"instant": edge, "differential": differential, "vref": vref, "code": code})
+    return result
+
+
+def ideal_code(differential, vref):
+    return 2 ** (BITS - 1) + differential / (2 * vref / 2 ** BITS)
+
+
+def evaluate(columns, levels):
+    """Figures of a run of the converter bench with its declared count of levels."""
+    found = conversions(columns)
+    if len(found) != levels + 1:
+        raise MeasureError(f"{len(found)} conversions, expected {levels + 1} (one after reset)")
+    first, converted = found[0], found[1:]
+    missing = [index + 1 for index, item in enumerate(converted) if item["code"] is None]
+    if missing:
+        raise MeasureError(f"no code published for conversions {missing}")
+
+    figures = {"first_dv": 0 if first["code"] is None else 1}
+    errors = []
+    for number, item in enumerate(converted, start=1):
+        error = item["code"] - ideal_code(item["differential"], item["vref"])
+        errors.append(error)
+        figures[f"code_{number}"] = item["code"]
+        figures[f"error_{number}_lsb"] = error
+    figures["max_error_lsb"] = max(abs(error) for error in errors)
+
+    time = columns["time"]
+    after = time > found[0]["instant"]
+    mids = np.concatenate([columns["v(xadc.mid_p)"][after], columns["v(xadc.mid_n)"][after]])
+    figures["mid_min_v"] = float(mids.min())
+    figures["mid_max_v"] = float(mids.max())
+    return figures
+
+
+
+def main():
+    levels = read_declared(signoff_path("converter.count"), "levels")
+    names = ["v(ip_src)", "v(in_src)", "v(vref)", "v(vdd)", "v(dv)", "v(xadc.smp)",
+             "v(xadc.mid_p)", "v(xadc.mid_n)"] + DOUT
+    columns = read_wrdata(signoff_path("converter.txt"), names)
+    report(evaluate(columns, levels))
+
+
+if __name__ == "__main__":
+    run_main(main)

@@ -1,0 +1,50 @@
+"""Average power drawn from the supply and the reference over whole conversions."""
+
+import numpy as np
+
+from measure.converter import crossings
+from measure.waveform import MeasureError, read_declared, read_wrdata, report, run_main, signoff_path
+
+SKIPPED = 1
+
+
+def average_power(time, voltage, current, start, stop):
+    """Mean of voltage times current between two instants; current flows into the circuit."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("averaging window outside the record")
+    grid = np.linspace(start, stop, 20001)
+    power = np.interp(grid, time, voltage) * np.interp(grid, time, current)
+    return float(np.trapezoid(power, grid) / (stop - start))
+
+
+def evaluate(columns, conversions):
+    """Figures over exactly `conversions` conversions after the skipped first one."""
+    time = columns["time"]
+    vdd = float(np.median(columns["v(vdd)"][len(time) // 2:]))
+    edges = crossings(time, columns["v(xadc.smp)"], vdd / 2, rising=False)
+    if len(edges) < SKIPPED + conversions + 1:
+        raise MeasureError(f"{len(edges)} sampling edges, need {SKIPPED + conversions + 1}")
+    start, stop = edges[SKIPPED], edges[SKIPPED + conversions]
+
+    # ngspice reports a source's current flowing from its + node through the source, so the
+    # current into the converter is the negative of i(vmeter), whose + node is the bench side
+    supply = average_power(time, columns["v(vdd)"], -columns["i(vmeter_vdd)"], start, stop)
+    reference = average_power(time, columns["v(vref)"], -columns["i(vmeter_vref)"], start, stop)
+    return {
+        "vdd_uw": supply * 1e6,
+        "vref_uw": reference * 1e6,
+        "analog_uw": (supply + reference) * 1e6,
+        "rate_ksps": conversions / (stop - start) / 1e3,
+    }
+
+
+
+def main():
+    conversions = read_declared(signoff_path("power.count"), "conversions")
+    names = ["v(vdd)", "v(vref)", "i(vmeter_vdd)", "i(vmeter_vref)", "v(xadc.smp)"]
+    columns = read_wrdata(signoff_path("power.txt"), names)
+    report(evaluate(columns, conversions))
+
+
+if __name__ == "__main__":
+    run_main(main)

@@ -1,0 +1,104 @@
+import numpy as np
+import pytest
+
+from measure.converter import DOUT, conversions, evaluate, ideal_code
+from measure.waveform import MeasureError
+
+VDD = 1.8
+VREF = 1.5
+PERIOD = 5e-6
+
+
+def record(items, mid=(0.4, 1.2)):
+    """A synthetic bench record: items are (differential, code or None), one a conversion."""
+    time = np.arange(0, PERIOD * len(items) + 2e-6, 1e-9)
+    smp = np.zeros_like(time)
+    dv = np.zeros_like(time)
+    bits = {name: np.zeros_like(time) for name in DOUT}
+    differential = np.zeros_like(time)
+    for index, (value, code) in enumerate(items):
+        start = index * PERIOD
+        smp[(time >= start) & (time < start + 1.75e-6)] = VDD
+        differential[time >= start] = value
+        publish = start + 5e-6
+        if code is not None:
+            dv[(time >= publish) & (time < publish + 250e-9)] = VDD
+            for position, name in enumerate(DOUT):
+                level = VDD * ((code >> (9 - position)) & 1)
+                bits[name][(time >= publish) & (time < publish + 4e-6)] = level
+    columns = {
+        "time": time,
+        "v(ip_src)": 0.75 + differential / 2,
+        "v(in_src)": 0.75 - differential / 2,
+        "v(vref)": np.full_like(time, VREF),
+        "v(vdd)": np.full_like(time, VDD),
+        "v(dv)": dv,
+        "v(xadc.smp)": smp,
+        "v(xadc.mid_p)": np.where(time > 1e-6, mid[0], 1.5),
+        "v(xadc.mid_n)": np.where(time > 1e-6, mid[1], 1.5),
+    }
+    columns.update(bits)
+    return columns
+
+
+def code_for(differential, error=0):
+    return int(round(ideal_code(differential, VREF))) + error
+
+
+def test_ideal_code_known_points():
+    assert ideal_code(0.0, VREF) == 512
+    assert ideal_code(1.5, VREF) == pytest.approx(1024)
+    assert ideal_code(-1.5, VREF) == pytest.approx(0)
+    assert ideal_code(0.3, VREF) == pytest.approx(512 + 0.3 / (3.0 / 1024))
+
+
+def test_codes_and_errors():
+    levels = [-1.2, 0.1, 0.9]
+    items = [(levels[0], None)] + [(value, code_for(value)) for value in levels]
+    items[2] = (levels[1], code_for(levels[1], error=3))
+    figures = evaluate(record(items), 3)
+    assert figures["first_dv"] == 0
+    assert figures["code_2"] == code_for(levels[1], 3)
+    assert figures["max_error_lsb"] == pytest.approx(abs(code_for(0.1, 3) - ideal_code(0.1, VREF)), abs=1e-6)
+    assert 2.5 < figures["max_error_lsb"] < 3.5
+    assert figures["mid_min_v"] == pytest.approx(0.4)
+    assert figures["mid_max_v"] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("errors", [(-4, 2), (2, -4)])
+def test_worst_error_either_order_and_sign(errors):
+    items = [(0.0, None), (0.2, code_for(0.2, errors[0])), (-0.7, code_for(-0.7, errors[1]))]
+    figures = evaluate(record(items), 2)
+    assert 3.5 < figures["max_error_lsb"] < 4.5
+    negative = figures["error_1_lsb"] if errors[0] < 0 else figures["error_2_lsb"]
+    assert negative < -3.5
+
+
+def test_first_conversion_flag():
+    items = [(0.0, code_for(0.0)), (0.2, code_for(0.2))]
+    assert evaluate(record(items), 1)["first_dv"] == 1
+
+
+def test_sign_of_input_matters():
+    items = [(0.0, None), (0.5, code_for(-0.5))]
+    assert evaluate(record(items), 1)["max_error_lsb"] > 300
+
+
+def test_missing_code_fails():
+    items = [(0.0, None), (0.2, None), (0.4, code_for(0.4))]
+    with pytest.raises(MeasureError):
+        evaluate(record(items), 2)
+
+
+def test_wrong_count_fails():
+    items = [(0.0, None), (0.2, code_for(0.2))]
+    with pytest.raises(MeasureError):
+        evaluate(record(items), 2)
+
+
+def test_no_sampling_fails():
+    columns = record([(0.0, None), (0.2, code_for(0.2))])
+    columns["v(xadc.smp)"][:] = 0
+    with pytest.raises(MeasureError):
+        conversions(columns)
+

@@ -1,0 +1,55 @@
+import numpy as np
+import pytest
+
+from measure.power import average_power, evaluate
+from measure.waveform import MeasureError
+
+PERIOD = 5e-6
+
+
+def record(conversions, supply_current, reference_current, vdd=1.8, vref=1.5):
+    time = np.arange(0, PERIOD * conversions + 1e-6, 1e-9)
+    smp = np.where((time % PERIOD) < 1.75e-6, vdd, 0.0)
+    return {
+        "time": time,
+        "v(vdd)": np.full_like(time, vdd),
+        "v(vref)": np.full_like(time, vref),
+        # the bench's ammeters report current out of the converter as positive
+        "i(vmeter_vdd)": -supply_current(time),
+        "i(vmeter_vref)": -reference_current(time),
+        "v(xadc.smp)": smp,
+    }
+
+
+def test_constant_currents():
+    columns = record(12, lambda t: np.full_like(t, 10e-6), lambda t: np.full_like(t, 2e-6))
+    figures = evaluate(columns, 8)
+    assert figures["vdd_uw"] == pytest.approx(18.0, rel=1e-3)
+    assert figures["vref_uw"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["analog_uw"] == pytest.approx(21.0, rel=1e-3)
+    assert figures["rate_ksps"] == pytest.approx(200.0, rel=1e-3)
+
+
+def test_window_excludes_first_conversion():
+    # a large start-up current in the first conversion must not count
+    columns = record(12, lambda t: np.where(t < PERIOD, 1e-3, 5e-6), lambda t: np.zeros_like(t))
+    assert evaluate(columns, 8)["vdd_uw"] == pytest.approx(9.0, rel=1e-3)
+
+
+def test_pulsed_current_average():
+    # 100 uA for a tenth of each conversion averages to 10 uA
+    pulse = lambda t: np.where((t % PERIOD) < PERIOD / 10, 100e-6, 0.0)
+    figures = evaluate(record(12, pulse, lambda t: np.zeros_like(t)), 8)
+    assert figures["vdd_uw"] == pytest.approx(18.0, rel=0.01)
+
+
+def test_too_few_conversions_fails():
+    columns = record(4, lambda t: np.full_like(t, 1e-6), lambda t: np.full_like(t, 1e-6))
+    with pytest.raises(MeasureError):
+        evaluate(columns, 8)
+
+
+def test_window_outside_record_fails():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError):
+        average_power(time, time, time, 0.5, 1.5)
