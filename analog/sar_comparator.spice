@@ -1,0 +1,68 @@
+* StrongARM comparator with a pfet input pair and an SR output latch
+
+.subckt sar_comparator inp inn clkc outp outn vdd vss
+
+* clock inversion
+* sized to pull the tail gate down in about 100 ps
+xclkp clkb clkc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclkn clkb clkc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* tail
+* about 25 uA at tt, small gate to keep the clock energy down
+xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* input pair
+* lvt for headroom at vcm = 0.8 V, width kept small against the top-plate load and kickback
+* Drains are the outer diffusions, so junction area lands on the integrating nodes, not the tail.
+xinp intp inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=1.74 as=0.87 pd=13.16 ps=6.58
+xinn intn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=1.74 as=0.87 pd=13.16 ps=6.58
+
+* integrating capacitors
+* 25 fF a side sets the integration window and with it the input noise
+xcip intp vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcin intn vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+
+* regenerative latch
+* The pfets are lvt so that they take over before the integrating nodes reach the tail, which
+* sits only about 0.65 V above the inputs at vcm = 0. With standard pfets the pair went into
+* triode first and the latch's own mismatch decided. Width is set by that mismatch.
+xlatp latp latn intp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlatn latn latp intn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* nfets only finish the regeneration
+xlanp latp latn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlann latn latp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reset to ground
+* minimum width clears 30 fF well inside the 125 ns reset phase
+xrip intp clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrin intn clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrlp latp clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrln latn clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* latch buffers
+* The lower input draws more current, so latn rises when inp is the higher one.
+* minimum inverters load both latch nodes equally
+xbsp setb latn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xbsn setb latn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbrp resetb latp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xbrn resetb latp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* NAND SR latch
+* equal pull-up and stacked pull-down strength, enough for a buf_2 input
+xqpa outp setb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xqpb outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xqna outp setb qmid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xqnb qmid outn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnpa outn resetb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnpb outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnna outn resetb nmid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnnb nmid outp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* wire loads, estimates
+cwtail tail vss 2f
+cwintp intp vss 1f
+cwintn intn vss 1f
+cwlatp latp vss 1f
+cwlatn latn vss 1f
+
+.ends sar_comparator
