@@ -83,11 +83,22 @@ def evaluate(columns, levels):
         figures[f"error_{number}_lsb"] = error
     figures["max_error_lsb"] = max(abs(error) for error in errors)
 
+    # hold phases, from each sampling edge to the next rise of smp
     time = columns["time"]
+    vdd = float(np.median(columns["v(vdd)"][len(time) // 2:]))
+    rises = crossings(time, columns["v(xadc.smp)"], vdd / 2, rising=True)
+    hold = np.zeros(len(time), dtype=bool)
+    for item in found:
+        later = rises[rises > item["instant"]]
+        end = later[0] if len(later) else time[-1]
+        hold |= (time > item["instant"]) & (time < end)
+    mids = np.stack([columns["v(xadc.mid_p)"], columns["v(xadc.mid_n)"]])
+    figures["mid_min_v"] = float(mids[:, hold].min())
+    figures["mid_max_v"] = float(mids[:, hold].max())
+
+    # The reset device's drain sits in an nwell at vdd, so the whole record must stay below vdd.
     after = time > found[0]["instant"]
-    mids = np.concatenate([columns["v(xadc.mid_p)"][after], columns["v(xadc.mid_n)"][after]])
-    figures["mid_min_v"] = float(mids.min())
-    figures["mid_max_v"] = float(mids.max())
+    figures["mid_headroom_v"] = float((columns["v(vdd)"][after] - mids[:, after]).min())
     return figures
 
 

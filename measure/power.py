@@ -26,10 +26,10 @@ def evaluate(columns, conversions):
         raise MeasureError(f"{len(edges)} sampling edges, need {SKIPPED + conversions + 1}")
     start, stop = edges[SKIPPED], edges[SKIPPED + conversions]
 
-    # ngspice reports a source's current flowing from its + node through the source, so the
-    # current into the converter is the negative of i(vmeter), whose + node is the bench side
-    supply = average_power(time, columns["v(vdd)"], -columns["i(vmeter_vdd)"], start, stop)
-    reference = average_power(time, columns["v(vref)"], -columns["i(vmeter_vref)"], start, stop)
+    # ngspice counts a source's current from its + node through the source to its - node. The
+    # ammeters' + node is the bench side, so current into the converter reads positive.
+    supply = average_power(time, columns["v(vdd)"], columns["i(vmeter_vdd)"], start, stop)
+    reference = average_power(time, columns["v(vref)"], columns["i(vmeter_vref)"], start, stop)
     return {
         "vdd_uw": supply * 1e6,
         "vref_uw": reference * 1e6,

@@ -9,7 +9,7 @@ VREF = 1.5
 PERIOD = 5e-6
 
 
-def record(items, mid=(0.4, 1.2)):
+def record(items, mid=(0.4, 1.2), spike=None):
     """A synthetic bench record: items are (differential, code or None), one a conversion."""
     time = np.arange(0, PERIOD * len(items) + 2e-6, 1e-9)
     smp = np.zeros_like(time)
@@ -37,6 +37,10 @@ def record(items, mid=(0.4, 1.2)):
         "v(xadc.mid_p)": np.where(time > 1e-6, mid[0], 1.5),
         "v(xadc.mid_n)": np.where(time > 1e-6, mid[1], 1.5),
     }
+    if spike is not None:
+        # a spike at the start of the second sampling phase, outside hold
+        at = (time > PERIOD + 10e-9) & (time < PERIOD + 20e-9)
+        columns["v(xadc.mid_p)"] = np.where(at, spike, columns["v(xadc.mid_p)"])
     columns.update(bits)
     return columns
 
@@ -102,3 +106,20 @@ def test_no_sampling_fails():
     with pytest.raises(MeasureError):
         conversions(columns)
 
+
+
+def test_bridge_node_hold_range_and_peak():
+    items = [(0.0, None), (0.2, code_for(0.2)), (-0.3, code_for(-0.3))]
+    figures = evaluate(record(items, spike=1.7), 2)
+    assert figures["mid_min_v"] == pytest.approx(0.4)
+    assert figures["mid_max_v"] == pytest.approx(1.2)
+    assert figures["mid_headroom_v"] == pytest.approx(VDD - 1.7)
+    figures = evaluate(record(items, spike=2.0), 2)
+    assert figures["mid_headroom_v"] == pytest.approx(VDD - 2.0)
+
+
+def test_bridge_node_low_in_hold_is_seen():
+    items = [(0.0, None), (0.2, code_for(0.2)), (-0.3, code_for(-0.3))]
+    figures = evaluate(record(items, mid=(-0.2, 1.1)), 2)
+    assert figures["mid_min_v"] == pytest.approx(-0.2)
+    assert figures["mid_max_v"] == pytest.approx(1.1)

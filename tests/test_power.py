@@ -14,9 +14,9 @@ def record(conversions, supply_current, reference_current, vdd=1.8, vref=1.5):
         "time": time,
         "v(vdd)": np.full_like(time, vdd),
         "v(vref)": np.full_like(time, vref),
-        # the bench's ammeters report current out of the converter as positive
-        "i(vmeter_vdd)": -supply_current(time),
-        "i(vmeter_vref)": -reference_current(time),
+        # the bench's ammeters read current into the converter as positive
+        "i(vmeter_vdd)": supply_current(time),
+        "i(vmeter_vref)": reference_current(time),
         "v(xadc.smp)": smp,
     }
 
@@ -53,3 +53,8 @@ def test_window_outside_record_fails():
     time = np.linspace(0, 1, 11)
     with pytest.raises(MeasureError):
         average_power(time, time, time, 0.5, 1.5)
+
+
+def test_current_out_of_the_converter_reads_negative():
+    columns = record(12, lambda t: np.full_like(t, -10e-6), lambda t: np.zeros_like(t))
+    assert evaluate(columns, 8)["vdd_uw"] == pytest.approx(-18.0, rel=1e-3)

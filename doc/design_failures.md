@@ -37,3 +37,50 @@ energy. The shared diffusion is now the source.
 
 **The noise bench's source impedance raised the referred noise above 100 MHz.** About 460 ohm in
 front of 0.6 pF did it. The bench now uses about 130 ohm.
+
+## Sampling switch
+
+**The boost capacitor's bottom plate pulled charge out of the input at the hold edge.** It was tied
+to the input through an nfet on the boosted gate, so the gate discharge drew about 300 fC while the
+top plate was still being sampled (62.9 dB SFDR, third harmonic, at tt and 85 C). A transmission
+gate on smp and smp_b now lets the plate float from the start of hold.
+
+**The top-switch drive lifted the floating bottom plate at the hold edge.** Through an nfet on the
+boosted gate it took the gate to 2.27 V with the input at 0.08 V, a Vgs of 2.19 V at ff and 1.89 V.
+A transmission gate on the clock phases fixed it, and the largest Vgs is now 1.81 V.
+
+**The gate discharge fired while the switch was still on.** Keyed directly on smp_b, it dragged the
+floating bottom plate to -0.52 V whenever smp_b rose before smp fell. The discharge and the bottom
+reset now run from a slower local inverter of smp, a few hundred ps later.
+
+**The range driver's gate opened on the same edge as the sampling switch.** Its channel charge was
+sampled through Ce, which gave 74.7 dB at ff. sar_range_driver now makes late copies of smp and
+smp_b inside the cell.
+
+## Split array and drivers
+
+**A 1.95 um unit left too little range.** The switch and comparator loads made the fixed top-plate
+parasitic 3.4% of CT, and the reset weights summed to 510.7, below the 512 needed for full scale,
+so the generator refused them. A 2.65 um unit (15.7 fF, CT 1.04 pF) brings the parasitic to 1.96%.
+
+**Benches sampled with an uncharged boost capacitor.** Starting in sample mode at t = 0, the top
+plate reached only 1.12 V of a 1.5 V input and later fell to -0.34 V. Every bench now holds for the
+first clock before sampling, as the logic does after reset.
+
+**A standard-Vt input gate in the range driver distorted at ss and -20 C.** Both halves of the
+transmission gate are nearly off at mid-range, which gave -70 dBc at 1 um and -75.9 dBc at 4 um.
+Low-Vt devices at 2 um give -85 dBc.
+
+**The range driver moved Ce's charge before the sampling switch opened.** Switched directly on smp,
+it set the hold gain to 0.9715 instead of 0.9698. The late copies of smp and smp_b fixed it.
+
+**The first late-copy inverters overshot.** Long-channel inverters coupled the late nodes to 2.2 V
+and -0.66 V through their own gate-drain capacitance. Minimum-length switching devices with a long
+series device charging 30 fF fixed it.
+
+**Default tolerances were not accurate enough for held charge.** At reltol 1e-3 the hold-linearity
+decks were off by up to 0.7 mV and their gain by 0.25%. Decks that read held charge set reltol 1e-5
+with tight charge tolerances.
+
+**Hold leakage read as settling error at ff.** It showed as 0.08 mV. The settling bench now
+extrapolates the droop line back to the 125 ns point.
