@@ -2,22 +2,10 @@
 
 import numpy as np
 
-from measure.waveform import MeasureError, read_declared, read_wrdata, report, run_main, signoff_path, sample_at
+from measure.waveform import MeasureError, crossings, read_declared, read_wrdata, report, run_main, signoff_path, sample_at
 
 BITS = 10
 DOUT = [f"v(dout{bit})" for bit in range(BITS - 1, -1, -1)]
-
-
-def crossings(time, values, level, rising):
-    """Instants where values cross level in one direction, linearly interpolated."""
-    above = values > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = values[index], values[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
 def read_code(time, columns, instant, vdd):

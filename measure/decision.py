@@ -2,23 +2,12 @@
 
 import numpy as np
 
-from measure.waveform import MeasureError, read_wrdata, report, run_main, signoff_path
+from measure.waveform import MeasureError, crossings, read_wrdata, report, run_main, signoff_path
 
 COLUMNS = ["v(clkc)", "v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(vddc)", "i(vcomparator)"]
 
 # smallest input difference that still names a sign
 MIN_DIFFERENCE = 0.1e-3
-
-
-def crossings(time, values, level, rising):
-    """Times where values cross level in one direction, linearly interpolated."""
-    above = values > level
-    if rising:
-        index = np.flatnonzero(~above[:-1] & above[1:])
-    else:
-        index = np.flatnonzero(above[:-1] & ~above[1:])
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def evaluation_windows(time, clock, half):
@@ -34,10 +23,11 @@ def evaluation_windows(time, clock, half):
 
 
 def decisions(columns):
-    """One record per evaluation phase: sign, decision time in ns or None when no flip was needed.
+    """One record per evaluation phase: sign, decision time in ns or None, and verdict.
 
-    Raises MeasureError when a decision has the wrong sign, never resolves within its
-    evaluation phase, or its input difference is too small to give a sign.
+    The verdict is "right", or "wrong" where the output that must go high does not end the
+    phase high, goes the wrong way first, or never crosses. An input difference too small to
+    give a sign is a fault of the bench and raises MeasureError.
     """
     time = columns["time"]
     half = 0.5 * float(np.median(columns["v(vddc)"]))
@@ -56,30 +46,39 @@ def decisions(columns):
 
         # settled state at the end of the phase
         if np.interp(end, time, winner) <= half or np.interp(end, time, loser) >= half:
-            raise MeasureError(f"decision at {start * 1e9:.1f} ns is wrong or unresolved")
+            results.append((sign, None, "wrong"))
+            continue
 
         inside = (time >= start) & (time <= end)
         if np.any(loser[inside] > half) and np.interp(start, time, loser) <= half:
-            raise MeasureError(f"decision at {start * 1e9:.1f} ns went the wrong way first")
+            results.append((sign, None, "wrong"))
+            continue
 
         if np.interp(start, time, winner) > half:
-            results.append((sign, None))
+            results.append((sign, None, "right"))
             continue
         found = crossings(time, winner, half, rising=True)
         found = found[(found > start) & (found <= end)]
         if not found.size:
-            raise MeasureError(f"decision at {start * 1e9:.1f} ns never resolves")
-        results.append((sign, (found[0] - start) * 1e9))
+            results.append((sign, None, "wrong"))
+            continue
+        results.append((sign, (found[0] - start) * 1e9, "right"))
     return results
 
 
+def wrong_decisions(results):
+    return sum(1 for _, _, verdict in results if verdict != "right")
+
+
 def worst_decision(results):
-    """Largest decision time over both signs, each sign timed at least twice."""
+    """Largest decision time over both signs, each sign timed at least twice, all decisions right."""
+    if wrong_decisions(results):
+        raise MeasureError(f"{wrong_decisions(results)} decisions are wrong or unresolved, so none is timed")
     for sign in (1, -1):
-        timed = [value for each, value in results if each == sign and value is not None]
+        timed = [value for each, value, _ in results if each == sign and value is not None]
         if len(timed) < 2:
             raise MeasureError(f"fewer than two timed decisions with sign {sign:+d}")
-    return max(value for _, value in results if value is not None)
+    return max(value for _, value, _ in results if value is not None)
 
 
 def kickback(columns):
@@ -118,12 +117,17 @@ def main():
     columns = read_wrdata(signoff_path("comparator.txt"), COLUMNS)
     results = decisions(columns)
     single, differential = kickback(columns)
-    report({
-        "decision_ns": worst_decision(results),
+    figures = {
+        "wrong_decisions": wrong_decisions(results),
         "kickback_mv": single,
         "kickback_diff_mv": differential,
         "energy_fj": energy_per_decision(columns),
-    })
+    }
+
+    # A wrong decision has no decision time, so the timing row is left without a value and fails.
+    if figures["wrong_decisions"] == 0:
+        figures["decision_ns"] = worst_decision(results)
+    report(figures)
 
 
 if __name__ == "__main__":

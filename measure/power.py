@@ -2,8 +2,7 @@
 
 import numpy as np
 
-from measure.converter import crossings
-from measure.waveform import MeasureError, read_declared, read_wrdata, report, run_main, signoff_path
+from measure.waveform import MeasureError, crossings, read_declared, read_wrdata, report, run_main, signoff_path
 
 SKIPPED = 1
 

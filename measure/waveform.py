@@ -69,6 +69,17 @@ def read_declared(path, key):
     return int(fields[2])
 
 
+def crossings(time, values, level, rising):
+    """Instants where values cross level in one direction, linearly interpolated."""
+    above = values > level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
 def signoff_path(filename):
     """A file in the run folder that signoff names in SIGNOFF_DIR."""
     folder = os.environ.get("SIGNOFF_DIR")

@@ -63,8 +63,9 @@ def write(path, columns):
 def test_decision_times_from_rising_clock_edge():
     columns = record([1, -1, 1, -1], [3e-9, 7e-9, 3e-9, 7e-9])
     results = decision.decisions(columns)
-    assert [sign for sign, _ in results] == [1, -1, 1, -1]
-    assert [value for _, value in results] == pytest.approx([3.0, 7.0, 3.0, 7.0], abs=0.01)
+    assert [sign for sign, _, _ in results] == [1, -1, 1, -1]
+    assert [value for _, value, _ in results] == pytest.approx([3.0, 7.0, 3.0, 7.0], abs=0.01)
+    assert decision.wrong_decisions(results) == 0
     assert decision.worst_decision(results) == pytest.approx(7.0, abs=0.01)
 
 
@@ -78,21 +79,24 @@ def test_worst_is_found_in_both_orders():
 def test_decision_without_flip_is_checked_but_not_timed():
     columns = record([1, -1, 1, -1, 1], [5e-9, 6e-9, 5e-9, 6e-9, 5e-9], first_state=1)
     results = decision.decisions(columns)
-    assert results[0] == (1, None)
+    assert results[0] == (1, None, "right")
     assert decision.worst_decision(results) == pytest.approx(6.0, abs=0.01)
 
 
-def test_wrong_sign_fails():
+def test_wrong_sign_is_counted_and_not_timed():
     columns = record([1, -1, 1, -1], [3e-9, 3e-9, 3e-9, 3e-9])
     columns["v(outp)"], columns["v(outn)"] = columns["v(outn)"].copy(), columns["v(outp)"].copy()
+    results = decision.decisions(columns)
+    assert decision.wrong_decisions(results) == 4
     with pytest.raises(MeasureError):
-        decision.decisions(columns)
+        decision.worst_decision(results)
 
 
-def test_unresolved_decision_fails():
+def test_unresolved_decision_is_counted():
     columns = record([1, -1, 1, -1], [3e-9, 3e-9, 200e-9, 3e-9])
-    with pytest.raises(MeasureError):
-        decision.decisions(columns)
+    results = decision.decisions(columns)
+    assert decision.wrong_decisions(results) == 1
+    assert [verdict for _, _, verdict in results] == ["right", "right", "wrong", "right"]
 
 
 def test_input_without_sign_fails():
@@ -103,7 +107,7 @@ def test_input_without_sign_fails():
 
 def test_one_sign_only_fails():
     with pytest.raises(MeasureError):
-        decision.worst_decision([(1, 3.0), (1, 4.0), (-1, 5.0)])
+        decision.worst_decision([(1, 3.0, "right"), (1, 4.0, "right"), (-1, 5.0, "right")])
 
 
 def test_no_clock_fails():
@@ -134,7 +138,20 @@ def test_main_reads_the_run_folder(tmp_path, monkeypatch, capsys):
     write(tmp_path / "comparator.txt", record([1, -1, 1, -1], [3e-9, 7e-9, 3e-9, 7e-9]))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     decision.main()
-    assert "decision_ns = 7" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "decision_ns = 7" in out
+    assert "wrong_decisions = 0" in out
+
+
+def test_main_leaves_the_time_out_when_a_decision_is_wrong(tmp_path, monkeypatch, capsys):
+    columns = record([1, -1, 1, -1], [3e-9] * 4)
+    columns["v(outp)"], columns["v(outn)"] = columns["v(outn)"].copy(), columns["v(outp)"].copy()
+    write(tmp_path / "comparator.txt", columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    decision.main()
+    out = capsys.readouterr().out
+    assert "wrong_decisions = 4" in out
+    assert "decision_ns" not in out
 
 
 def test_main_exits_non_zero_on_missing_or_garbled_file(tmp_path, monkeypatch):

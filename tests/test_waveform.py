@@ -59,3 +59,11 @@ def test_declared_count(tmp_path):
         read_declared(str(path), "levels")
     with pytest.raises(MeasureError):
         read_declared(str(tmp_path / "absent"), "levels")
+
+
+def test_crossings_direction_and_place():
+    from measure.waveform import crossings
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([0.0, 2.0, 0.0, 4.0, 0.0])
+    assert np.allclose(crossings(time, values, 1.0, rising=True), [0.5, 2.25])
+    assert np.allclose(crossings(time, values, 1.0, rising=False), [1.5, 3.75])
