@@ -94,11 +94,15 @@ the bench, test or row that covers the finding, or the part that will bring it.
      - Charge on the nonlinear top-plate capacitance (comparator gates, switch junctions) differs
        between sampling and the last decision, where both plates sit near ground. The error is a
        nonlinear function of the input that weights cannot remove, and no bench saw it.
-     - fails a row unseen
-     - To be settled by measurement: the top-plate charge curve sets the size of the error. The
-       switch bench is to step the array to the last decision's common mode, and the model's
-       switch polynomial is to be fitted to the held differential plus the known DAC steps.
-     - Open and listed in signoff/pending.
+     - fails a row unseen (as stated); measured here as within budget
+     - benches/topplate_charge.sp sweeps one top plate from 0 to 1.5 V in hold with the switch and
+       comparator attached. The nonlinear part of its charge gives at most 0.051 mV rms
+       (-85.3 dBc third harmonic) at -1 dBFS with both plates ending at 0.02 V, over tt, ss at
+       -20 and 85 C and ff at 85 C, against the 0.18 mV distortion budget. The stated case
+       assumed 4 fF vanishing above 1.1 V, which this switch and comparator do not show.
+     - topplate_charge bench. The switch bench does not yet step the array to the last
+       decision's common mode, and the model's switch polynomial does not yet include the known
+       DAC steps, so the case stays listed in signoff/pending.
    * - R2-2
      - D4 is nearly always the complement of D5, so a 128-sample record can leave the fit
        singular and the solver refuses a good chip as ill-conditioned.

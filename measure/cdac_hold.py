@@ -1,35 +1,15 @@
 """Straight-line fit of the held difference over the cdac_hold levels."""
 
-import math
-import re
-
 import numpy as np
 
-from measure.waveform import MeasureError, report, run_main, signoff_path
+from measure.waveform import MeasureError, printed_values, report, run_main, signoff_path
 
 LEVELS = (-1.3, -0.9, -0.45, -0.05, 0.05, 0.45, 0.9, 1.3)
 
 
 def parse_held(text, count=len(LEVELS)):
     """held_0 to held_(count-1) from the run log; the last value printed under each name wins."""
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*(held_\d+)\s*=\s*(\S*)\s*$", line)
-        if match:
-            found[match.group(1)] = match.group(2)
-    values = []
-    for index in range(count):
-        name = f"held_{index}"
-        if name not in found:
-            raise MeasureError(f"{name} is missing from the run log")
-        try:
-            value = float(found[name])
-        except ValueError:
-            raise MeasureError(f"{name} is not a number: {found[name]!r}") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} is not finite")
-        values.append(value)
-    return values
+    return printed_values(text, [f"held_{index}" for index in range(count)])
 
 
 def hold_figures(levels, held):

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -56,6 +57,27 @@ def sample_at(time, values, instants):
     if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
         raise MeasureError("sample instant outside the simulated interval")
     return np.interp(instants, time, values)
+
+
+def printed_values(text, names):
+    """Values printed as 'name = number' in a run log, the last under each name winning."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\S+)\s*=\s*(\S*)\s*$", line)
+        if match:
+            found[match.group(1)] = match.group(2)
+    values = []
+    for name in names:
+        if name not in found:
+            raise MeasureError(f"{name} is missing from the run log")
+        try:
+            value = float(found[name])
+        except ValueError:
+            raise MeasureError(f"{name} is not a number: {found[name]!r}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+        values.append(value)
+    return values
 
 
 def read_declared(path, key):

@@ -11,6 +11,9 @@ import sys
 import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from measure.waveform import MeasureError, printed_values  # noqa: E402
 DECK = os.path.join(ROOT, "scripts", "gen_weights.sp")
 CDAC = os.path.join(ROOT, "analog", "sar_cdac.spice")
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -35,27 +38,13 @@ class WeightError(Exception):
 
 def parse_measurements(text):
     """Held differences of both conversions, each a list of EVALUATIONS volts."""
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*(held_[ab]_\d+)\s*=\s*(\S*)\s*$", line)
-        if match:
-            found[match.group(1)] = match.group(2)
-
     held = {}
     for conversion in "ab":
-        values = []
-        for index in range(EVALUATIONS):
-            name = f"held_{conversion}_{index}"
-            if name not in found:
-                raise WeightError(f"measurement {name} is missing from the simulation output")
-            try:
-                value = float(found[name])
-            except ValueError:
-                raise WeightError(f"measurement {name} is not a number: {found[name]!r}") from None
-            if not math.isfinite(value):
-                raise WeightError(f"measurement {name} is not finite")
-            values.append(value)
-        held[conversion] = values
+        names = [f"held_{conversion}_{index}" for index in range(EVALUATIONS)]
+        try:
+            held[conversion] = printed_values(text, names)
+        except MeasureError as error:
+            raise WeightError(f"simulation output: {error}") from None
     return held["a"], held["b"]
 
 

@@ -67,3 +67,12 @@ def test_crossings_direction_and_place():
     values = np.array([0.0, 2.0, 0.0, 4.0, 0.0])
     assert np.allclose(crossings(time, values, 1.0, rising=True), [0.5, 2.25])
     assert np.allclose(crossings(time, values, 1.0, rising=False), [1.5, 3.75])
+
+
+def test_printed_values_last_wins_and_refuses_garbage():
+    from measure.waveform import printed_values
+    text = "a = 1.5\nnoise\nb = 2e-3\na = 2.5\n"
+    assert printed_values(text, ["a", "b"]) == [2.5, 0.002]
+    for bad in ("a = volts\nb = 1\n", "b = 1\n", "a = nan\nb = 1\n", "a = inf\nb = 1\n"):
+        with pytest.raises(MeasureError):
+            printed_values(bad, ["a", "b"])

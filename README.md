@@ -31,7 +31,52 @@ belong to the co-simulated logic, so no ideal element stands between two analog 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic on transistors, with junction areas and estimated wire
+loads, made by `signoff sim signoff/sar_adc.toml BENCH --corner C` on this tree at the corner shown.
+The CDAC is not drawn yet, so no figure is from an extracted layout. Rows marked pending are listed
+with their reasons in `signoff/pending`.
+
+| row | limit | result | corner, bench |
+|---|---|---|---|
+| levels_tt, eight DC levels with the reset weights | at most 4 LSB | 0.90 LSB | tt, converter |
+| levels, the same at every corner | at most 4 LSB | 1.76 LSB worst (0.90 tt, 1.76 ss, 0.39 ff) | tt, ss, ff, converter |
+| switch_sfdr, held value at the last decision | at least 70 dB | 96.97 dB (fifth harmonic) | ss at 85 C, switch |
+| comparator_decision, 0.5 mV, vcm 0 to 0.8 V | at most 25 ns | 8.12 ns worst, at vcm 0.8 V | ss, comparator |
+| comparator_noise, vcm 0 to 0.8 V, a .noise estimate | at most 0.5 mV | 0.375 mV worst (0.248 tt, 0.166 ss), at vcm 0 | tt, ss, ff, comparator_noise |
+| power, analog plus routed logic | at most 60 uW | pending: analog alone 2.53 uW (2.20 from vdd, 0.34 from vref) | tt, power |
+| model_sndr, model_inl, short-record rows | see the limits file | pending, the model and solver are not built | |
+| model_agreement, logic rows | see the limits file | pending, not built | |
+
+The switch bench holds every bottom plate at vref until the read, so it covers sampling, leakage,
+feedthrough and kickback but not the walk of the top plates to ground. A separate bench
+(topplate_charge) puts that walk's nonlinear charge at 0.051 mV rms at most, under the 0.18 mV
+distortion budget.
+
+The project's own rows hold at every corner. The first conversion after reset leaves dv low
+(first_conversion_flagged). In hold the bridge node stays between 0.337 and 1.512 V, and through
+the reset transient it stays at least 0.17 V below vdd (bridge_node_low, bridge_node_high,
+bridge_node_headroom). No comparator decision has the wrong sign (comparator_sign).
+
+Codes at tt from the main job (`make convert`), with the reset weights:
+
+| level | differential input (V) | code | error (LSB) |
+|---|---|---|---|
+| 1 | -1.470 | 11 | 0.76 |
+| 2 | -1.083 | 143 | 0.66 |
+| 3 | -0.612 | 304 | 0.90 |
+| 4 | -0.147 | 462 | 0.18 |
+| 5 | 0.038 | 525 | 0.03 |
+| 6 | 0.527 | 691 | -0.88 |
+| 7 | 0.951 | 836 | -0.61 |
+| 8 | 1.470 | 1013 | -0.76 |
+
+The error is the code less 512 + vin/LSB with LSB = 2.93 mV, so it contains offset and gain error.
+The table's shape (about +0.8 LSB at the bottom, -0.8 at the top) is a gain about 0.15% low.
+
+Reset weights come from a tt simulation of the loaded array (`make weights`). CT is 1.04 pF a side
+with a 15.7 fF unit, and the weights sum to 517.9 LSB, so the output covers the full ±1.5 V range.
+The generated package rtl/sar_weights_pkg.sv and its record rtl/sar_weights_pkg.json are committed
+with their generator, scripts/gen_weights.py, and signoff rebuilds and compares the package.
 
 ## Getting started
 
