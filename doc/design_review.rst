@@ -96,11 +96,12 @@ the bench, test or row that covers the finding, or the part that will bring it.
        nonlinear function of the input that weights cannot remove, and no bench saw it.
      - fails a row unseen (as stated); measured here as within budget
      - benches/topplate_charge.sp sweeps one top plate from 0 to 1.5 V in hold with the switch and
-       comparator attached. The nonlinear part of its charge gives at most 0.051 mV rms
-       (-85.3 dBc third harmonic) at -1 dBFS with both plates ending at 0.02 V, over tt, ss at
-       -20 and 85 C and ff at 85 C, against the 0.18 mV distortion budget. The stated case
+       comparator attached, and measure/topplate.py turns the nonlinear part of its charge into
+       the error at -1 dBFS with both plates ending at 0.02 V. At ff and 85 C it is 0.051 mV rms
+       (-85.3 dBc third harmonic), against the 0.18 mV distortion budget. The stated case
        assumed 4 fF vanishing above 1.1 V, which this switch and comparator do not show.
-     - topplate_charge bench. The switch bench does not yet step the array to the last
+     - Row topplate_distortion on the topplate_charge bench, every corner at -20 and 85 C. The
+       switch bench does not yet step the array to the last
        decision's common mode, and the model's switch polynomial does not yet include the known
        DAC steps, so the case stays listed in signoff/pending.
    * - R2-2

@@ -49,8 +49,11 @@ with their reasons in `signoff/pending`.
 
 The switch bench holds every bottom plate at vref until the read, so it covers sampling, leakage,
 feedthrough and kickback but not the walk of the top plates to ground. A separate bench
-(topplate_charge) puts that walk's nonlinear charge at 0.051 mV rms at most, under the 0.18 mV
-distortion budget.
+(topplate_charge) measures one plate's charge curve in hold, and its post script turns the
+nonlinear part into the error left at -1 dBFS when both plates end at 0.02 V. The project's row
+topplate_distortion holds it to the 0.18 mV switch-distortion budget at each corner at -20 and
+85 C. The worst run so far is 0.051 mV rms (-85.3 dBc third harmonic) at ff and 85 C
+(`signoff sim signoff/sar_adc.toml topplate_charge --corner ff`).
 
 The project's own rows hold at every corner. The first conversion after reset leaves dv low
 (first_conversion_flagged). In hold the bridge node stays between 0.337 and 1.512 V, and through
