@@ -62,7 +62,8 @@ the bench, test or row that covers the finding, or the part that will bring it.
        accumulator so dout reads 0 instead of 1023.
      - breaks the converter after calibration
      - The solver checks weights before packing, and the accumulator saturates.
-     - The accumulator saturates in sar_logic now (20-bit signed). The solver tests and the
+     - The accumulator saturates in sar_logic now (20-bit signed), and rounding is one bit wider
+       so a saturated sum cannot wrap. The solver tests and the
        logic bench case with the largest weights come with the solver and the weight load
        (pending).
    * - DR-8

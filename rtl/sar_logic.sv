@@ -41,7 +41,7 @@ module sar_logic
   logic signed [ACC_BITS-1:0] acc;
   logic signed [ACC_BITS:0] acc_next_wide;
   logic signed [ACC_BITS-1:0] acc_next;
-  logic signed [ACC_BITS-1:0] rounded;
+  logic signed [ACC_BITS:0] rounded;
 
   assign deciding = (step >= FIRST_DECISION) && (step <= LAST_DECISION);
   assign bit_index = 4'(LAST_DECISION - step);
@@ -69,7 +69,8 @@ module sar_logic
   end
 
   // round half up, clip to 0..1023
-  assign rounded = (acc + ACC_BITS'(32)) >>> 6;
+  // One bit wider than the accumulator, so a saturated sum cannot wrap negative when rounded.
+  assign rounded = (acc + (ACC_BITS + 1)'(32)) >>> 6;
 
   // sequencer
   always_ff @(negedge clk or negedge rst_n) begin

@@ -14,6 +14,11 @@ same bit order, so the netlist did not change.
 reset used up the one-shot flag, so the first real conversion was flagged valid. A two-count
 warm-up keeps dv low for that publish and for the first conversion.
 
+**Rounding could wrap a saturated accumulator.** The half-LSB added before the shift was summed in
+the accumulator's own 20-bit width, so a sum saturated at its top would have turned negative and
+read 0 instead of 1023. The reset weights cannot reach saturation, but loaded weights can. The
+rounded value now has one more bit.
+
 ## Comparator
 
 **.noise at the plain clkc-high operating point read several mV.** The only DC solution there is
