@@ -65,7 +65,7 @@ module sar_logic
     else if (acc_next_wide < ACC_MIN)
       acc_next = ACC_MIN;
     else
-      acc_next = acc_next_wide[ACC_BITS-1:0];
+      acc_next = ACC_BITS'(acc_next_wide);
   end
 
   // round half up, clip to 0..1023
