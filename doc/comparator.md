@@ -40,12 +40,15 @@ top-plate load, so we kept W = 6 um.
 
 ## Testbenches
 
-`comparator` drives each input through a 23 kOhm high_po resistor into 0.6 pF of MIM capacitance,
+`comparator` drives each input through a 23 kOhm high_po resistor into 1.04 pF of MIM capacitance
+(the array's CT),
 clocks the comparator from a buf_4 at 4 MHz with clkc high for the first 125 ns, and loads each
 output with a buf_2. Six decisions alternate in sign at ±0.25 mV about vcm, so the latch must flip
 every time. measure/decision.py times each decision from the 50% rising crossing of clkc to the
-crossing of vdd/2 by the output that must go high. It fails on a wrong sign, on a decision that has
-not resolved by the end of the evaluation phase, and on fewer than two timed decisions of either sign.
+crossing of vdd/2 by the output that must go high. A decision of the wrong sign, or one that has
+not resolved by the end of the evaluation phase, is counted in wrong_decisions (held at 0 by the row
+comparator_sign), and then no decision time is printed, so the timing row fails too. Fewer than two
+timed decisions of either sign is a fault of the bench and stops the run.
 It also prints the largest input excursion during evaluation (kickback_mv, and kickback_diff_mv for
 inp - inn) and the comparator's supply energy per clock period (energy_fj).
 
@@ -68,12 +71,15 @@ mismatch samples (`--samples`). It has no row.
 ## Results
 
 Schematic with junction areas and wire-load estimates. Decision time is the worst over both signs.
+With 1.04 pF on each input (the signoff run in CI) we have the ss row and the noise of the tt and ff
+rows. The rest of the tt and ff rows, and both rows at 1.71 V and 85 C, are from `signoff sim` runs of
+the same comparator with an earlier 0.6 pF load, which gives a larger kickback.
 
 | corner | vcm (V) | decision_ns | noise_mv | energy_fj | kickback_mv |
 |---|---|---|---|---|---|
-| ss, 1.71 V, -20 C | 0 to 0.8 | 6.08 to 8.07 | 0.151 to 0.166 | 303 to 359 | 3.4 to 13.7 |
-| tt, 1.8 V, 27 C | 0 to 0.8 | 3.85 to 4.35 | 0.228 to 0.246 | 342 to 396 | 8.2 to 20.2 |
-| ff, 1.89 V, 85 C | 0 to 0.8 | 2.67 to 2.96 | 0.346 to 0.370 | 622 to 686 | 14.5 to 28.2 |
+| ss, 1.71 V, -20 C | 0 to 0.8 | 6.08 to 8.12 | 0.152 to 0.166 | 306 to 359 | 2.3 to 9.3 |
+| tt, 1.8 V, 27 C | 0 to 0.8 | 3.85 to 4.35 | 0.229 to 0.248 | 342 to 396 | 8.2 to 20.2 |
+| ff, 1.89 V, 85 C | 0 to 0.8 | 2.67 to 2.96 | 0.350 to 0.375 | 622 to 686 | 14.5 to 28.2 |
 | ff, 1.71 V, 85 C | 0 to 0.8 | 3.27 to 3.69 | 0.338 to 0.362 | 488 to 542 | 10.9 to 23.8 |
 | ss, 1.71 V, 85 C | 0 to 0.8 | 5.44 to 6.48 | 0.245 to 0.261 | 337 to 387 | 6.0 to 16.4 |
 
@@ -100,7 +106,7 @@ at vcm = 0 and from -19.05 to 12.68 mV at 0.8 V.
 
 ## Open points
 
-- Noise at ff is 0.35 to 0.37 mV, above the 0.25 mV that the architecture's Budgets section gives
+- Noise at ff is 0.35 to 0.38 mV, above the 0.25 mV that the architecture's Budgets section gives
   the fine decisions, though within the specification's 0.5 mV. By our estimate, reaching the
   budget there needs about twice the integrating capacitance, or about 0.15 pJ more a decision.
 - Energy at tt is 0.34 to 0.40 pJ a decision, above the 0.3 pJ that fits the analog power budget. At
