@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from measure.waveform import MeasureError, crossings, read_declared, read_wrdata, report, run_main, signoff_path, sample_at
+from measure.waveform import MeasureError, crossings, read_declared, read_wrdata, report, run_main, sample_at, settled_level, signoff_path
 
 BITS = 10
 DOUT = [f"v(dout{bit})" for bit in range(BITS - 1, -1, -1)]
@@ -21,9 +21,7 @@ def conversions(columns, smp="v(xadc.smp)"):
     The code is None where dv stayed low between this conversion's sampling edge and the next one.
     """
     time = columns["time"]
-    vdd = float(np.median(columns["v(vdd)"][len(time) // 2:]))
-    if vdd <= 0:
-        raise MeasureError("supply never came up")
+    vdd = settled_level(columns["v(vdd)"])
     sample_edges = crossings(time, columns[smp], vdd / 2, rising=False)
     if len(sample_edges) == 0:
         raise MeasureError("smp never fell: no conversion")
@@ -73,7 +71,7 @@ def evaluate(columns, levels):
 
     # hold phases, from each sampling edge to the next rise of smp
     time = columns["time"]
-    vdd = float(np.median(columns["v(vdd)"][len(time) // 2:]))
+    vdd = settled_level(columns["v(vdd)"])
     rises = crossings(time, columns["v(xadc.smp)"], vdd / 2, rising=True)
     hold = np.zeros(len(time), dtype=bool)
     for item in found:

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from measure.waveform import MeasureError, crossings, read_declared, read_wrdata, report, run_main, signoff_path
+from measure.waveform import MeasureError, crossings, read_declared, read_wrdata, report, run_main, settled_level, signoff_path
 
 SKIPPED = 1
 
@@ -19,7 +19,7 @@ def average_power(time, voltage, current, start, stop):
 def evaluate(columns, conversions):
     """Figures over exactly `conversions` conversions after the skipped first one."""
     time = columns["time"]
-    vdd = float(np.median(columns["v(vdd)"][len(time) // 2:]))
+    vdd = settled_level(columns["v(vdd)"])
     edges = crossings(time, columns["v(xadc.smp)"], vdd / 2, rising=False)
     if len(edges) < SKIPPED + conversions + 1:
         raise MeasureError(f"{len(edges)} sampling edges, need {SKIPPED + conversions + 1}")

@@ -91,6 +91,14 @@ def read_declared(path, key):
     return int(fields[2])
 
 
+def settled_level(values):
+    """Level of a supply after start-up: the median of the second half of the record."""
+    level = float(np.median(values[len(values) // 2:]))
+    if level <= 0:
+        raise MeasureError("supply never came up")
+    return level
+
+
 def crossings(time, values, level, rising):
     """Instants where values cross level in one direction, linearly interpolated."""
     above = values > level

@@ -76,3 +76,10 @@ def test_printed_values_last_wins_and_refuses_garbage():
     for bad in ("a = volts\nb = 1\n", "b = 1\n", "a = nan\nb = 1\n", "a = inf\nb = 1\n"):
         with pytest.raises(MeasureError):
             printed_values(bad, ["a", "b"])
+
+
+def test_settled_level_ignores_start_up_and_refuses_a_dead_supply():
+    from measure.waveform import settled_level
+    assert settled_level(np.array([0.0, 0.5, 1.8, 1.8, 1.8, 1.8])) == pytest.approx(1.8)
+    with pytest.raises(MeasureError):
+        settled_level(np.zeros(10))
