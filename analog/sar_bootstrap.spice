@@ -15,8 +15,9 @@ xdummy vout vss vinx vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=2
 
 * boost capacitor
 * 12 x 12 um, about 0.3 pF, twelve times the load on the gate node, so the boost
-* stays above 0.85 vdd. The bottom plate (c0) is the side that is driven.
-xboost bottom top sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* stays above 0.85 vdd. The capm plate (c0) is on the gate side, so the met3 plate and its
+* substrate parasitic sit on the driven side.
+xboost top bottom sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * charge during hold
 xcharge vdd gate top top sky130_fd_pr__pfet_01v8 w=2 l=0.15
@@ -76,6 +77,7 @@ xreset mid smp_b vref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5
 * wire loads (estimates)
 cwire_gate gate vss 3f
 cwire_top top vss 3f
+* met3 plate of the boost capacitor (about 4 fF) and the input wiring
 cwire_bottom bottom vss 8f
 cwire_out vout vss 2f
 

@@ -7,9 +7,13 @@ capacitor weighs about twice its binary share. That overlap is what the weight c
 out the bridge error and the mismatch.
 
 Every Cu is its own sky130_fd_pr__cap_mim_m3_1, 2.65 um square, so that the layout can place each unit
-anywhere in the common-centroid pattern and every unit gets its own mismatch draw. The top plate (capm,
-terminal c1) faces the sampling node. The bridge has its bottom plate (met3, terminal c0) on the bridge
-node, so its plate-to-substrate capacitance adds to CPL on the LSB side and not to the top plate.
+anywhere in the common-centroid pattern and every unit gets its own mismatch draw. The kit's first
+terminal (c0) is the capm top plate, contacted from met4, and the second (c1) is the met3 bottom plate,
+which carries the plate-to-substrate capacitance. The MSB units and the bridge therefore have c0 on top_p
+or top_n, and the LSB units and the terminating unit have c0 on mid_p or mid_n. Every met3 plate sits on a
+bottom-plate net, except the bridge's, which is on the bridge node. Its plate-to-substrate capacitance
+then adds to CPL on the LSB side and not to the sampling node. The boost capacitor in sar_bootstrap follows
+the same rule, with capm on the gate side and met3 on the driven side.
 
 ## Unit size
 
