@@ -1,9 +1,12 @@
 # eurus-bridge: build, tests and sign-off
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 export TMPDIR ?= /tmp
 
 RTL := rtl/sar_weights_pkg.sv rtl/sar_logic.sv
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+KIT_MODELS := $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 CIRCUITS := $(wildcard analog/*.spice)
 
 .PHONY: all rtl weights test convert signoff clean
@@ -14,7 +17,7 @@ rtl: build/rtl/sar_cosim.vvp
 
 build/rtl/sar_cosim.vvp: $(RTL) cosim/sar_cosim.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o $@ $(KIT_MODELS) $^
 
 # reset weights from a tt simulation of the loaded array; signoff compares them with rtl/
 weights: build/weights/sar_weights_pkg.sv

@@ -5,16 +5,22 @@ converter: whole converter from power-up, eight DC levels with the reset weights
 * supplies from power-up
 vvdd vdd 0 pwl(0 0 0.5u {vdd})
 vvref vref_src 0 pwl(0 0 0.5u {vref})
-xrref vref_src vref 0 sky130_fd_pr__res_high_po_5p73 l=0.2
-* board decoupling, not part of the IP
-cdecouple vref 0 1n
+xrref vref_src vref_board 0 sky130_fd_pr__res_high_po_5p73 l=0.2
+
+* board decoupling and package, not part of the IP
+* Bond wire of about 1 mm and the pad with its protection, estimates.
+cdecouple vref_board 0 1n
+rbond vref_board vref_wire 0.2
+lbond vref_wire vref 1n
+cpad vref 0 1p
 
 * 4 MHz clock, rising at 0
 vclock clk_src 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
 xrclock clk_src clk 0 sky130_fd_pr__res_high_po_5p73 l=1
 
-* reset released in a low phase, at 2.06 us
-vreset rst_src 0 pwl(0 0 2.06u 0 2.061u {vdd})
+* Reset is released at 1.56 us, 60 ns into a high phase. The logic takes the release through
+* two flops on the falling edges at 1.625 and 1.875 us, and the first step is at 2.125 us.
+vreset rst_src 0 pwl(0 0 1.56u 0 1.561u {vdd})
 xrreset rst_src rst_n 0 sky130_fd_pr__res_high_po_5p73 l=1
 
 * test inputs idle
@@ -59,11 +65,11 @@ clsdo sdo 0 50f
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(ip_src) v(in_src) v(vref) v(vdd) v(dv) v(xadc.smp) v(xadc.mid_p) v(xadc.mid_n)
-+ v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+save v(ip_src) v(in_src) v(vref) v(vref_src) v(vdd) v(dv) v(xadc.smp) v(xadc.clkc) v(xadc.mid_p)
++ v(xadc.mid_n) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 tran 0.5n 47.5u
-wrdata converter.txt v(ip_src) v(in_src) v(vref) v(vdd) v(dv) v(xadc.smp) v(xadc.mid_p)
-+ v(xadc.mid_n) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1)
+wrdata converter.txt v(ip_src) v(in_src) v(vref) v(vref_src) v(vdd) v(dv) v(xadc.smp) v(xadc.clkc)
++ v(xadc.mid_p) v(xadc.mid_n) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1)
 + v(dout0)
 echo "levels = 8" > converter.count
 quit

@@ -7,13 +7,19 @@ vvdd vdd_src 0 pwl(0 0 0.5u {vdd})
 vmeter_vdd vdd_src vdd 0
 vvref vref_src 0 pwl(0 0 0.5u {vref})
 xrref vref_src vref_board 0 sky130_fd_pr__res_high_po_5p73 l=0.2
-* board decoupling, not part of the IP
+
+* board decoupling and package, not part of the IP
+* Bond wire of about 1 mm and the pad with its protection, estimates.
 cdecouple vref_board 0 1n
-vmeter_vref vref_board vref 0
+vmeter_vref vref_board vref_pin 0
+rbond vref_pin vref_wire 0.2
+lbond vref_wire vref 1n
+cpad vref 0 1p
 
 vclock clk_src 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
 xrclock clk_src clk 0 sky130_fd_pr__res_high_po_5p73 l=1
-vreset rst_src 0 pwl(0 0 2.06u 0 2.061u {vdd})
+* released 60 ns into a high phase, first step at 2.125 us
+vreset rst_src 0 pwl(0 0 1.56u 0 1.561u {vdd})
 xrreset rst_src rst_n 0 sky130_fd_pr__res_high_po_5p73 l=1
 xrtm1 0 tm1 0 sky130_fd_pr__res_high_po_5p73 l=1
 xrtm0 0 tm0 0 sky130_fd_pr__res_high_po_5p73 l=1

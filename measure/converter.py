@@ -5,6 +5,8 @@ import numpy as np
 from measure.waveform import MeasureError, crossings, read_declared, read_wrdata, report, run_main, sample_at, settled_level, signoff_path
 
 BITS = 10
+DECISIONS = 12
+LSB_V = 3.0 / 2 ** BITS
 DOUT = [f"v(dout{bit})" for bit in range(BITS - 1, -1, -1)]
 
 
@@ -33,7 +35,9 @@ def conversions(columns, smp="v(xadc.smp)"):
         end = sample_edges[index + 1] if index + 1 < len(sample_edges) else time[-1]
         rises = dv_rises[(dv_rises > edge) & (dv_rises < end)]
         differential = float(sample_at(time, columns["v(ip_src)"] - columns["v(in_src)"], edge)[0])
-        vref = float(sample_at(time, columns["v(vref)"], edge)[0])
+        # The on-chip reference rings for about 2 ns as Ce returns to it at this very edge, so
+        # the ideal code takes the bench's source.
+        vref = float(sample_at(time, columns["v(vref_src)"], edge)[0])
         if len(rises) > 1:
             raise MeasureError(f"two dv pulses after the sampling edge at {edge:.4g} s")
         code = None
@@ -48,6 +52,29 @@ def conversions(columns, smp="v(xadc.smp)"):
 
 def ideal_code(differential, vref):
     return 2 ** (BITS - 1) + differential / (2 * vref / 2 ** BITS)
+
+
+def reference_droop(columns, found):
+    """Worst reference error at each decision, D11 first: bench source less on-chip vref, in volts.
+
+    A decision is taken at each rising edge of clkc between a conversion's sampling edge and the
+    next one, and every conversion must have exactly twelve.
+    """
+    time = columns["time"]
+    vdd = settled_level(columns["v(vdd)"])
+    rises = crossings(time, columns["v(xadc.clkc)"], vdd / 2, rising=True)
+    error = columns["v(vref_src)"] - columns["v(vref)"]
+    worst = np.zeros(DECISIONS)
+    for index, item in enumerate(found):
+        end = found[index + 1]["instant"] if index + 1 < len(found) else time[-1]
+        instants = rises[(rises > item["instant"]) & (rises < end)]
+        if len(instants) != DECISIONS:
+            raise MeasureError(f"{len(instants)} comparator clocks after the sampling edge at "
+                               f"{item['instant']:.4g} s, expected {DECISIONS}")
+        values = sample_at(time, error, instants)
+        larger = np.abs(values) > np.abs(worst)
+        worst[larger] = values[larger]
+    return worst
 
 
 def evaluate(columns, levels):
@@ -85,14 +112,18 @@ def evaluate(columns, levels):
     # The reset device's drain sits in an nwell at vdd, so the whole record must stay below vdd.
     after = time > found[0]["instant"]
     figures["mid_headroom_v"] = float((columns["v(vdd)"][after] - mids[:, after]).min())
-    return figures
 
+    droop = reference_droop(columns, found)
+    for decision, value in zip(range(DECISIONS - 1, -1, -1), droop):
+        figures[f"vref_droop_d{decision}_mv"] = value * 1e3
+    figures["vref_droop_lsb"] = float(np.abs(droop).max()) / LSB_V
+    return figures
 
 
 def main():
     levels = read_declared(signoff_path("converter.count"), "levels")
-    names = ["v(ip_src)", "v(in_src)", "v(vref)", "v(vdd)", "v(dv)", "v(xadc.smp)",
-             "v(xadc.mid_p)", "v(xadc.mid_n)"] + DOUT
+    names = ["v(ip_src)", "v(in_src)", "v(vref)", "v(vref_src)", "v(vdd)", "v(dv)", "v(xadc.smp)",
+             "v(xadc.clkc)", "v(xadc.mid_p)", "v(xadc.mid_n)"] + DOUT
     columns = read_wrdata(signoff_path("converter.txt"), names)
     report(evaluate(columns, levels))
 

@@ -4,7 +4,8 @@
 // on the side that was higher (monotonic switching). Each decision adds or subtracts its bit weight,
 // chosen by the step counter through one multiplexer, into one saturating accumulator, and step 19
 // publishes the rounded, clipped code. The publish on leaving reset and the first conversion
-// after it keep dv low.
+// after it keep dv low. Reset is asserted at once and released through two flops on the falling
+// edge, and the comparator clock comes from the kit's clock-gating cell.
 
 module sar_logic
   import sar_weights_pkg::*;
@@ -32,6 +33,8 @@ module sar_logic
   localparam logic signed [ACC_BITS-1:0] ACC_MIN = {1'b1, {(ACC_BITS-1){1'b0}}};
   localparam logic signed [ACC_BITS-1:0] ACC_START = ACC_BITS'(512 * 64);
 
+  logic [1:0] reset_sync;
+  logic       rst_n_sync;
   logic [4:0] step;
   logic       deciding;
   logic [1:0] warmup;
@@ -46,9 +49,24 @@ module sar_logic
   assign deciding = (step >= FIRST_DECISION) && (step <= LAST_DECISION);
   assign bit_index = 4'(LAST_DECISION - step);
 
+  // reset release
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      reset_sync <= '0;
+    else
+      reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign rst_n_sync = reset_sync[1];
+
   // comparator clock
-  // The enable changes only on the falling edge, while clk is low, so the AND cannot glitch.
-  assign clkc = clk & deciding & rst_n;
+  // The gating cell latches its enable while clk is low, so a late enable or a skewed clock
+  // cannot cut a runt pulse at the end of sampling.
+  sky130_fd_sc_hd__dlclkp_1 comparator_gate (
+    .GCLK (clkc),
+    .GATE (deciding),
+    .CLK  (clk)
+  );
 
   // weight multiplexer
   assign weight = RESET_WEIGHTS[bit_index*16 +: 16];
@@ -73,8 +91,8 @@ module sar_logic
   assign rounded = (acc + (ACC_BITS + 1)'(32)) >>> 6;
 
   // sequencer
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(negedge clk or negedge rst_n_sync) begin
+    if (!rst_n_sync) begin
       step    <= 5'(STEPS - 1);
       smp     <= 1'b0;
       drive_p <= '0;

@@ -9,10 +9,28 @@ VREF = 1.5
 PERIOD = 5e-6
 
 
-def record(items, mid=(0.4, 1.2), spike=None):
-    """A synthetic bench record: items are (differential, code or None), one a conversion."""
+def decision_instant(conversion, decision):
+    """Rising clkc edge of decision D(decision) in a synthetic conversion."""
+    return conversion * PERIOD + 1.875e-6 + (11 - decision) * 250e-9
+
+
+def record(items, mid=(0.4, 1.2), spike=None, dips=None, clocks=12):
+    """A synthetic bench record: items are (differential, code or None), one a conversion.
+
+    dips maps (conversion, decision) to a reference error in volts held for 20 ns from that
+    decision's clock edge.
+    """
     time = np.arange(0, PERIOD * len(items) + 2e-6, 1e-9)
     smp = np.zeros_like(time)
+    clkc = np.zeros_like(time)
+    vref = np.full_like(time, VREF)
+    for index in range(len(items)):
+        for decision in range(11, 11 - clocks, -1):
+            edge = decision_instant(index, decision)
+            clkc[(time >= edge) & (time < edge + 125e-9)] = VDD
+    for (conversion, decision), error in (dips or {}).items():
+        edge = decision_instant(conversion, decision)
+        vref[(time >= edge - 10e-9) & (time < edge + 10e-9)] = VREF - error
     dv = np.zeros_like(time)
     bits = {name: np.zeros_like(time) for name in DOUT}
     differential = np.zeros_like(time)
@@ -30,7 +48,9 @@ def record(items, mid=(0.4, 1.2), spike=None):
         "time": time,
         "v(ip_src)": 0.75 + differential / 2,
         "v(in_src)": 0.75 - differential / 2,
-        "v(vref)": np.full_like(time, VREF),
+        "v(vref)": vref,
+        "v(vref_src)": np.full_like(time, VREF),
+        "v(xadc.clkc)": clkc,
         "v(vdd)": np.full_like(time, VDD),
         "v(dv)": dv,
         "v(xadc.smp)": smp,
@@ -123,3 +143,27 @@ def test_bridge_node_low_in_hold_is_seen():
     figures = evaluate(record(items, mid=(-0.2, 1.1)), 2)
     assert figures["mid_min_v"] == pytest.approx(-0.2)
     assert figures["mid_max_v"] == pytest.approx(1.1)
+
+
+@pytest.mark.parametrize("dips", [{(1, 3): 0.5e-3, (2, 3): 0.2e-3}, {(1, 3): 0.2e-3, (2, 3): 0.5e-3}])
+def test_reference_droop_worst_of_conversions(dips):
+    items = [(0.0, None), (0.2, code_for(0.2)), (-0.3, code_for(-0.3))]
+    figures = evaluate(record(items, dips=dips), 2)
+    assert figures["vref_droop_d3_mv"] == pytest.approx(0.5)
+    assert figures["vref_droop_d2_mv"] == pytest.approx(0.0)
+    assert figures["vref_droop_d4_mv"] == pytest.approx(0.0)
+    assert figures["vref_droop_lsb"] == pytest.approx(0.5e-3 / (3.0 / 1024))
+
+
+def test_reference_droop_keeps_sign_and_order_of_decisions():
+    items = [(0.0, None), (0.2, code_for(0.2))]
+    figures = evaluate(record(items, dips={(1, 11): -0.3e-3, (1, 0): 0.1e-3}), 1)
+    assert figures["vref_droop_d11_mv"] == pytest.approx(-0.3)
+    assert figures["vref_droop_d0_mv"] == pytest.approx(0.1)
+    assert figures["vref_droop_lsb"] == pytest.approx(0.3e-3 / (3.0 / 1024))
+
+
+def test_missing_comparator_clock_fails():
+    items = [(0.0, None), (0.2, code_for(0.2))]
+    with pytest.raises(MeasureError):
+        evaluate(record(items, clocks=11), 1)

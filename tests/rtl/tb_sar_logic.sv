@@ -19,12 +19,19 @@ module tb_sar_logic;
   always #125 clk = ~clk;
 
   real levels [0:9] = '{-600.0, -511.3, -200.25, -3.7, 0.2, 0.9, 77.7, 300.1, 511.4, 600.0};
-  real input_lsb;
+
+  // reset releases, in ns from a falling edge (first five) or a rising edge (next four), and one
+  // in the middle of a high phase
+  real offsets [0:9] = '{-3.0, -0.5, 0.0, 0.5, 3.0, -3.0, -0.5, 0.5, 3.0, 60.0};
+  bit  from_falling [0:9] = '{1, 1, 1, 1, 1, 0, 0, 0, 0, 0};
+
+  real input_lsb = 0.0;
   real held;
   integer level_index = 0;
   integer failures = 0;
   integer published = 0;
   integer valid_seen = 0;
+  integer expected_valid = 0;
 
   function automatic real step_of(input integer capacitor);
     step_of = RESET_WEIGHTS[(capacitor + 1) * 16 +: 16] / 64.0;
@@ -42,22 +49,26 @@ module tb_sar_logic;
   // ideal comparator
   always @(posedge clkc) comp_p <= (residue() > 0.0);
 
-  // sample on the falling edge of smp
+  // a new level each sampling phase, held on the falling edge of smp
+  always @(posedge smp) begin
+    input_lsb = levels[level_index % 10];
+    level_index++;
+  end
   always @(negedge smp) held = input_lsb;
 
   // each publish against the value held by the conversion just finished
   always @(negedge clk) begin
     #1;
-    if (smp && dut.step == 5'd0) begin
+    if (rst_n && smp && dut.step == 5'd0) begin
       published++;
       if (published <= 2 && dv) begin
-        $display("FAIL dv raised on publish %0d after reset", published);
+        $display("FAIL dv raised on publish %0d after reset at %0t", published, $time);
         failures++;
       end
       if (published > 2) begin
         real expected;
         if (!dv) begin
-          $display("FAIL dv low on publish %0d", published);
+          $display("FAIL dv low on publish %0d at %0t", published, $time);
           failures++;
         end
         expected = 512.0 + held;
@@ -77,21 +88,40 @@ module tb_sar_logic;
     failures++;
   end
 
+  // dv must fall with reset and stay low through it
+  always @(negedge clk) if (!rst_n && dv) begin
+    $display("FAIL dv high during reset at %0t", $time);
+    failures++;
+  end
+
+  // Assert reset in the middle of a conversion, then release it at an offset from a clock edge.
+  task automatic reset_and_release(input bit falling, input real offset);
+    repeat (7) @(negedge clk);
+    #40 rst_n = 1'b0;
+    published = 0;
+    #700;
+    if (falling) @(negedge clk); else @(posedge clk);
+    if (offset < 0.0) #(250.0 + offset); else #(offset);
+    rst_n = 1'b1;
+  endtask
+
   initial begin
-    input_lsb = 0.0;
     #5 rst_n = 1'b0;
     #1000 rst_n = 1'b1;
 
-    for (int i = 0; i < 10; i++) begin
-      @(posedge smp);
-      input_lsb = levels[i];
+    // ten levels after the first reset
+    wait (published == 12);
+    expected_valid += 10;
+
+    foreach (offsets[trial]) begin
+      reset_and_release(from_falling[trial], offsets[trial]);
+      wait (published == 5);
+      expected_valid += 3;
     end
-    @(posedge smp);
-    @(posedge smp);
     #10;
 
-    if (valid_seen != 10) begin
-      $display("FAIL %0d codes checked, expected 10", valid_seen);
+    if (valid_seen != expected_valid) begin
+      $display("FAIL %0d codes checked, expected %0d", valid_seen, expected_valid);
       failures++;
     end
     $display("failures = %0d", failures);
