@@ -3,15 +3,17 @@
 .subckt sar_bootstrap vin vinx vout mid vref smp smp_b vdd vss
 
 * main switch and dummy
-* Gate at vin + 1.5 V gives 170 to 240 ohm over 0.08 to 1.42 V at ss, 1.71 V and
-* 85 C, far below what a 97 kHz input into the array needs. L = 0.18 cuts the
-* hold leakage at ff and 85 C to about 45 pA from a 1.4 V drop.
-xmain vout gate vin vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=2
-+ ad=1.16 as=2.32 pd=8.58 ps=17.16
+* Width is set by the top-plate load in hold, not by the on-resistance. Together the two
+* devices put about 8.7 fF on the top plate at tt, which keeps the fixed part of the array's
+* top-plate capacitance under 2% of CT at ff (cap low). Gate at vin + 1.5 V still gives
+* under 400 ohm at ss, 1.71 V and 85 C, a time constant under 0.5 ns into the array.
+* L = 0.18 cuts the hold leakage at ff and 85 C from a 1.4 V drop.
+xmain vout gate vin vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 nf=2
++ ad=0.725 as=1.45 pd=5.58 ps=11.16
 * Same size and drain junction as the main switch, so its coupling and leakage
 * from the other side's input cancel those of the main switch in the differential.
-xdummy vout vss vinx vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=2
-+ ad=1.16 as=2.32 pd=8.58 ps=17.16
+xdummy vout vss vinx vss sky130_fd_pr__nfet_01v8 w=5 l=0.18 nf=2
++ ad=0.725 as=1.45 pd=5.58 ps=11.16
 
 * boost capacitor
 * 12 x 12 um, about 0.3 pF, twelve times the load on the gate node, so the boost

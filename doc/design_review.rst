@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by readers who had only the specification and the
 plan. Each finding below was worked through for the plan as it then stood, and the plan was
-fixed. No limit was eased. A later round on the plan added R2-1 to R2-3. The last column names
-the bench, test or row that covers the finding, or the part that will bring it.
+fixed. No limit was eased. A later round on the plan added R2-1 to R2-3, and a review of the
+first landed circuit added R3-1 to R3-6. The last column names the bench, test or row that covers
+the finding, or the part that will bring it.
 
 .. list-table::
    :header-rows: 1
@@ -119,3 +120,35 @@ the bench, test or row that covers the finding, or the part that will bring it.
      - No order check between W6 and W5; each keeps its own band. A solver test with W5 just
        above W6 must be accepted.
      - Comes with the solver (pending).
+   * - R3-4
+     - clkc was clk AND an enable that changes one clock-to-output after the falling edge. If the
+       gate's clock input lags the flops' clock, clkc gives a runt pulse at 6.5 T, as smp falls,
+       and the comparator's kickback is sampled. Zero-delay co-simulation cannot show it.
+     - breaks conversions after layout
+     - clkc comes from an instance of the kit's sky130_fd_sc_hd__dlclkp_1 in sar_logic, whose
+       latch holds the enable while clk is high. The co-simulation and the RTL testbench run the
+       kit's own Verilog model of the cell.
+     - The converter bench at every corner and tests/rtl/tb_sar_logic.sv run through the cell.
+       The routed flow's gating setup and hold come with the flow (pending, logic_flow).
+   * - R3-5
+     - Reset release was not synchronised, so a release near the falling edge could split the
+       step counter from the warm-up count and publish a valid-looking first conversion. The
+       converter bench released reset at 2.06 us, inside a high phase, while its comment said a
+       low phase.
+     - breaks the first conversions
+     - Reset is asserted at once and released through two flops on the falling edge. The
+       converter and power benches release it 60 ns into a high phase at 1.56 us, as their
+       comments now say, so the first step stays at 2.125 us.
+     - tests/rtl/tb_sar_logic.sv asserts reset inside a conversion and releases it 3, 0.5 and 0 ns
+       around a falling edge, 3 and 0.5 ns around a rising edge and 60 ns into a high phase, and
+       checks dv on the first two publishes and the codes after them each time. The row
+       first_conversion_flagged holds it on transistors. The logic bench with its own release
+       offsets comes with the test mode (pending).
+   * - R3-6
+     - Every block bench used an ideal vref, and the converter's had a 1 nF board capacitor and no
+       package, so no bench showed vref settling within the 125 ns low phase after the C10 step.
+     - degrades margin
+     - The converter and power benches feed vref from the board capacitor through a bond wire
+       (0.2 ohm, 1 nH) and 1 pF of pad. The converter bench prints the reference error at each
+       decision instant. It stays below 0.1 LSB, so no on-chip decoupling was added.
+     - Row reference_droop (converter.vref_droop_lsb, at most 0.1 LSB) at every corner.
