@@ -19,7 +19,7 @@ build/rtl/sar_cosim.vvp: $(RTL) cosim/sar_cosim.sv
 # reset weights from a tt simulation of the loaded array; signoff compares them with rtl/
 weights: build/weights/sar_weights_pkg.sv
 
-build/weights/sar_weights_pkg.sv: scripts/gen_weights.py scripts/gen_weights.sp $(CIRCUITS)
+build/weights/sar_weights_pkg.sv: scripts/gen_weights.py benches/weights.sp measure/weights.py $(CIRCUITS)
 	mkdir -p $(dir $@)
 	$(PYTHON) scripts/gen_weights.py --out $@
 

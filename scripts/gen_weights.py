@@ -3,7 +3,6 @@
 
 import argparse
 import json
-import math
 import os
 import re
 import subprocess
@@ -13,88 +12,26 @@ import tempfile
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure.waveform import MeasureError, printed_values  # noqa: E402
-DECK = os.path.join(ROOT, "scripts", "gen_weights.sp")
+from measure.weights import (EVALUATIONS, LSB, WeightError, figures, hold_gain,  # noqa: E402
+                             parse_held, steps_from_held, weights_from_steps)
+
+DECK = os.path.join(ROOT, "benches", "weights.sp")
 CDAC = os.path.join(ROOT, "analog", "sar_cdac.spice")
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 
-# vref and swing must match the deck's .param line
+# the corner the package is built at; signoff supplies these lines to the same deck
 VREF = 1.5
-SWING = 0.1
-LSB = 2 * 1.5 / 1024
+HEADER = """.lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include {pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.temp 27
+.param vdd=1.8 vref={vref} vcm=0.75
+"""
 FRACTION_BITS = 6
-CAPACITORS = 11
-EVALUATIONS = CAPACITORS + 1
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set ngbehavior=hsa
 """
-
-
-class WeightError(Exception):
-    pass
-
-
-def parse_measurements(text):
-    """Held differences of both conversions, each a list of EVALUATIONS volts."""
-    held = {}
-    for conversion in "ab":
-        names = [f"held_{conversion}_{index}" for index in range(EVALUATIONS)]
-        try:
-            held[conversion] = printed_values(text, names)
-        except MeasureError as error:
-            raise WeightError(f"simulation output: {error}") from None
-    return held["a"], held["b"]
-
-
-def steps_from_held(held_above, held_below):
-    """Step of C10 down to C0 in volts, the mean of its two sides.
-
-    Each list holds the held difference before the first step and after each
-    of the eleven steps.
-    """
-    for held in (held_above, held_below):
-        if len(held) != EVALUATIONS:
-            raise WeightError(f"expected {EVALUATIONS} held values, got {len(held)}")
-        if not all(math.isfinite(value) for value in held):
-            raise WeightError("held values must be finite")
-    steps = []
-    for index in range(CAPACITORS):
-        above = held_above[index] - held_above[index + 1]
-        below = held_below[index] - held_below[index + 1]
-        # C10 moves the p side first (difference falls), the others the n side
-        if index == 0:
-            above, below = above, -below
-        else:
-            above, below = -above, below
-        if above <= 0 or below <= 0:
-            raise WeightError(f"step of C{10 - index} has the wrong sign")
-        steps.append((above + below) / 2)
-    return steps
-
-
-def hold_gain(held_above, held_below, swing=SWING):
-    """Held difference over input difference, from samples at +swing and -swing."""
-    if swing <= 0:
-        raise WeightError("swing must be positive")
-    gain = (held_above[0] - held_below[0]) / (2 * swing)
-    if not 0.5 < gain < 1.0:
-        raise WeightError(f"hold gain {gain:.4f} is outside 0.5 to 1")
-    return gain
-
-
-def weights_from_steps(steps, gain, lsb=LSB):
-    """W11 down to W0 in LSB of the output, from the steps of C10 down to C0."""
-    if len(steps) != CAPACITORS:
-        raise WeightError(f"expected {CAPACITORS} steps, got {len(steps)}")
-    if not all(math.isfinite(step) and step > 0 for step in steps):
-        raise WeightError("every step must be positive and finite")
-    if not (math.isfinite(gain) and gain > 0):
-        raise WeightError("hold gain must be positive and finite")
-    weights = [step / gain / lsb for step in steps]
-    weights.append(weights[-1] / 2)
-    return weights
 
 
 def pack_weights(weights):
@@ -129,30 +66,52 @@ def package_text(codes):
     return "\n".join(lines)
 
 
+def _micrometres(value):
+    """A MIM side as written in a netlist, in um, whether given in um, with a u suffix or in metres."""
+    match = re.fullmatch(r"([-+]?[\d.]+(?:[eE][-+]?\d+)?)(u?)", value)
+    if not match:
+        raise WeightError(f"unreadable MIM size {value!r}")
+    number = float(match.group(1))
+    if match.group(2) == "u":
+        return number
+    return number * 1e6 if number < 1e-3 else number
+
+
 def unit_capacitance(netlist):
     """Cu at tt from the array's MIM sizes, which must all be equal."""
-    sizes = set(re.findall(r"sky130_fd_pr__cap_mim_m3_1\s+w=([\d.]+)\s+l=([\d.]+)", netlist))
+    sizes = set()
+    for line in netlist.splitlines():
+        if "sky130_fd_pr__cap_mim_m3_1" not in line or line.lstrip().startswith("*"):
+            continue
+        parameters = dict(re.findall(r"\b([wl])\s*=\s*(\S+)", line, flags=re.IGNORECASE))
+        parameters = {key.lower(): value for key, value in parameters.items()}
+        if "w" not in parameters or "l" not in parameters:
+            raise WeightError(f"MIM without w and l: {line.strip()}")
+        sizes.add((round(_micrometres(parameters["w"]), 4), round(_micrometres(parameters["l"]), 4)))
     if len(sizes) != 1:
         raise WeightError(f"expected one MIM unit size in the array, found {len(sizes)}")
-    width, length = (float(value) for value in sizes.pop())
+    width, length = sizes.pop()
     # kit MIM at tt: 2 fF/um2 over the drawn size grown by 0.15 um
     return 2e-15 * (width + 0.15) * (length + 0.15)
 
 
-def summary(held_above, held_below, unit_farad):
+def summary(text, unit_farad):
+    inputs, held_above, held_below = parse_held(text)
     steps = steps_from_held(held_above, held_below)
-    gain = hold_gain(held_above, held_below)
+    gain = hold_gain(held_above, held_below, inputs)
     weights = weights_from_steps(steps, gain)
     codes = pack_weights(weights)
-    total_farad = VREF * 32 * unit_farad / steps[0]
+    bench = figures(text)
     return codes, rounded({
         "corner": "tt",
         "vref_v": VREF,
-        "swing_v": SWING,
+        "input_v": list(inputs),
         "lsb_v": LSB,
         "unit_f": unit_farad,
-        "total_top_plate_f": total_farad,
+        "total_top_plate_f": {side: bench[f"ct_{side}_ff"] * 1e-15 for side in "pn"},
+        "topplate_share_pct": {side: bench[f"topplate_share_{side}_pct"] for side in "pn"},
         "hold_gain": gain,
+        "held_offset_v": bench["held_offset_uv"] * 1e-6,
         "steps_v": {f"C{10 - index}": step for index, step in enumerate(steps)},
         "weights": {f"W{11 - index}": weight for index, weight in enumerate(weights)},
         "held_above_v": held_above,
@@ -172,21 +131,33 @@ def rounded(value):
     return value
 
 
-def simulate():
+def build_deck(deck, cdac):
+    """The bench deck with the tt header after its title line and its includes made absolute."""
+    lines = deck.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise WeightError("the deck has no title line")
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"^\.include\s+(analog/\S+)\s*$", line)
+        if match and os.path.basename(match.group(1)) == "sar_cdac.spice":
+            line = f".include {os.path.abspath(cdac)}"
+        elif match:
+            line = f".include {os.path.join(ROOT, match.group(1))}"
+        body.append(line)
+    header = HEADER.format(pdk=PDK_ROOT, vref=VREF)
+    return "\n".join([lines[0], header] + body) + "\n"
+
+
+def simulate(cdac=CDAC):
     with open(DECK) as handle:
-        deck = handle.read()
-    # kit paths follow PDK_ROOT, and analog/ paths are relative to the project
-    deck = re.sub(r"^(\.(?:lib|include)\s+)PDK_ROOT/", lambda match: match.group(1) + PDK_ROOT + "/",
-                  deck, flags=re.MULTILINE)
-    deck = re.sub(r"^(\.include\s+)(analog/)", lambda match: match.group(1) + os.path.join(ROOT, match.group(2)),
-                  deck, flags=re.MULTILINE)
+        deck = build_deck(handle.read(), cdac)
     with tempfile.TemporaryDirectory() as folder:
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
             handle.write(SPICEINIT)
-        with open(os.path.join(folder, "gen_weights.sp"), "w") as handle:
+        with open(os.path.join(folder, "weights.sp"), "w") as handle:
             handle.write(deck)
         try:
-            result = subprocess.run(["ngspice", "-b", "gen_weights.sp"], cwd=folder,
+            result = subprocess.run(["ngspice", "-b", "weights.sp"], cwd=folder,
                                     capture_output=True, text=True, check=False, timeout=1800)
         except OSError as error:
             raise WeightError(f"ngspice could not start: {error}") from None
@@ -201,19 +172,19 @@ def simulate():
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", required=True, help="SystemVerilog package to write")
+    parser.add_argument("--cdac", default=CDAC, help="array netlist to load (default analog/sar_cdac.spice)")
     parser.add_argument("--from-log", help="reuse the output of an earlier simulation")
     arguments = parser.parse_args()
 
     try:
+        with open(arguments.cdac) as handle:
+            unit_farad = unit_capacitance(handle.read())
         if arguments.from_log:
             with open(arguments.from_log) as handle:
                 output = handle.read()
         else:
-            output = simulate()
-        held_above, held_below = parse_measurements(output)
-        with open(CDAC) as handle:
-            unit_farad = unit_capacitance(handle.read())
-        codes, record = summary(held_above, held_below, unit_farad)
+            output = simulate(arguments.cdac)
+        codes, record = summary(output, unit_farad)
     except (WeightError, OSError) as error:
         print(f"gen_weights: {error}", file=sys.stderr)
         return 1

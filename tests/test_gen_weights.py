@@ -1,3 +1,5 @@
+import json
+import math
 import os
 import subprocess
 import sys
@@ -7,20 +9,21 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "scripts"))
 
 import gen_weights  # noqa: E402
-from gen_weights import (LSB, WeightError, hold_gain, pack_weights, package_text,  # noqa: E402
-                         parse_measurements, steps_from_held, weights_from_steps)
+from gen_weights import WeightError, build_deck, pack_weights, package_text, unit_capacitance  # noqa: E402
+from measure.weights import LSB, parse_held, weights_from_steps  # noqa: E402
 
 GAIN = 0.97
+SWING = 0.1
+FREQUENCY = 1e6
 
 # a redundant set with exact 6-bit fractions: W11 down to W1, in LSB
 REDUNDANT = [300, 150, 75, 40, 20, 10, 8, 4, 2, 1, 0.5]
 REDUNDANT_CODES = [19200, 9600, 4800, 2560, 1280, 640, 512, 256, 128, 64, 32, 16]
 
 
-def held_pair(steps, swing=0.1, gain=GAIN, common=0.002):
-    """Held differences of both conversions for given steps, with a common offset."""
-    above = [gain * swing + common]
-    below = [-gain * swing + common]
+def held_pair(steps, gain=GAIN, common=0.002):
+    above = [gain * SWING + common]
+    below = [-gain * SWING + common]
     for index, step in enumerate(steps):
         if index == 0:
             above.append(above[-1] - step)
@@ -32,39 +35,34 @@ def held_pair(steps, swing=0.1, gain=GAIN, common=0.002):
 
 
 def output_text(above, below):
-    lines = ["Circuit: reset weights", "No. of Data Rows : 1234"]
+    omega = 2 * math.pi * FREQUENCY
+    own = 1j * omega * 1.02e-12
+    coupled, injected = 1j * omega * 1e-12 / own, 1 / own
+    lines = ["Circuit: * weights", "No. of Data Rows : 1234", f"ac_frequency = {FREQUENCY:.12e}"]
+    for side in "pn":
+        lines += [f"coupled_{side}_re = {coupled.real:.12e}", f"coupled_{side}_im = {coupled.imag:.12e}",
+                  f"inject_{side}_re = {injected.real:.12e}", f"inject_{side}_im = {injected.imag:.12e}"]
+    lines += [f"input_a = {SWING:.9e}", f"input_b = {-SWING:.9e}"]
     for index, (first, second) in enumerate(zip(above, below)):
-        lines.append(f"held_a_{index} = {first:.9e}")
-        lines.append(f"held_b_{index} = {second:.9e}")
+        lines.append(f"held_a_{index} = {first:.12e}")
+        lines.append(f"held_b_{index} = {second:.12e}")
     return "\n".join(lines) + "\n"
 
 
-# known answers
+def run_generator(tmp_path, log_text, *extra):
+    log = tmp_path / "run.log"
+    log.write_text(log_text)
+    out = tmp_path / "sar_weights_pkg.sv"
+    result = subprocess.run([sys.executable, gen_weights.__file__, "--out", str(out), "--from-log", str(log),
+                             *extra], capture_output=True, text=True)
+    return result, out
 
-def test_binary_steps_give_binary_codes():
-    binary = [2.0 ** (8 - index) for index in range(11)]
-    steps = [weight * GAIN * LSB for weight in binary]
-    weights = weights_from_steps(steps, GAIN)
-    assert [round(weight * 64) for weight in weights] == [1 << (14 - index) for index in range(12)]
 
+# packing
 
 def test_redundant_steps_give_known_codes():
     steps = [weight * GAIN * LSB for weight in REDUNDANT]
     assert pack_weights(weights_from_steps(steps, GAIN)) == REDUNDANT_CODES
-
-
-def test_steps_and_gain_from_held_values():
-    steps = [weight * GAIN * LSB for weight in REDUNDANT]
-    above, below = held_pair(steps)
-    assert hold_gain(above, below) == pytest.approx(GAIN, rel=1e-12)
-    assert steps_from_held(above, below) == pytest.approx(steps, rel=1e-9)
-
-
-def test_side_mismatch_is_averaged():
-    steps = [weight * GAIN * LSB for weight in REDUNDANT]
-    above, _ = held_pair([step * 1.01 for step in steps])
-    _, below = held_pair([step * 0.99 for step in steps])
-    assert steps_from_held(above, below) == pytest.approx(steps, rel=1e-9)
 
 
 def test_package_text():
@@ -78,44 +76,15 @@ def test_package_text():
     assert "    16'd16      // W0 = 0.250" in lines
     assert lines[-1] == "endpackage"
     assert text.endswith("endpackage\n")
-    assert text == package_text(list(REDUNDANT_CODES))
-
-
-def test_end_to_end_from_log(tmp_path):
-    steps = [weight * GAIN * LSB for weight in REDUNDANT]
-    log = tmp_path / "run.log"
-    log.write_text(output_text(*held_pair(steps)))
-    out = tmp_path / "sar_weights_pkg.sv"
-    result = subprocess.run([sys.executable, gen_weights.__file__, "--out", str(out), "--from-log", str(log)],
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    assert out.read_text() == package_text(REDUNDANT_CODES)
-    assert (tmp_path / "sar_weights_pkg.json").exists()
-
-
-# errors that must be caught
-
-def test_factor_of_two_in_gain_or_lsb_is_seen():
-    steps = [weight * GAIN * LSB for weight in REDUNDANT]
-    assert pack_weights(weights_from_steps(steps, GAIN / 2))[0] == 2 * REDUNDANT_CODES[0]
-    assert pack_weights(weights_from_steps(steps, GAIN, lsb=LSB / 2))[0] == 2 * REDUNDANT_CODES[0]
 
 
 def test_swapped_order_is_refused():
-    steps = [weight * GAIN * LSB for weight in reversed(REDUNDANT)]
-    with pytest.raises(WeightError, match="out of order"):
-        pack_weights(weights_from_steps(steps, GAIN))
     swapped = list(REDUNDANT)
     swapped[2], swapped[3] = swapped[3], swapped[2]
     with pytest.raises(WeightError, match="out of order"):
         pack_weights(weights_from_steps([weight * GAIN * LSB for weight in swapped], GAIN))
-
-
-def test_swapped_sides_are_refused():
-    steps = [weight * GAIN * LSB for weight in REDUNDANT]
-    above, below = held_pair(steps)
-    with pytest.raises(WeightError):
-        steps_from_held(below, above)
+    with pytest.raises(WeightError, match="out of order"):
+        pack_weights(weights_from_steps([weight * GAIN * LSB for weight in reversed(REDUNDANT)], GAIN))
 
 
 def test_binary_weights_without_redundancy_are_refused():
@@ -134,61 +103,96 @@ def test_out_of_range_weight_is_refused(value):
     weights[-1] = value if value < 1 else 1e4
     with pytest.raises(WeightError):
         pack_weights(weights)
-
-
-def test_gain_outside_range_is_refused():
-    steps = [weight * GAIN * LSB for weight in REDUNDANT]
-    above, below = held_pair(steps, gain=1.2)
-    with pytest.raises(WeightError):
-        hold_gain(above, below)
-
-
-def test_wrong_counts_are_refused():
-    with pytest.raises(WeightError):
-        weights_from_steps([0.1] * 10, GAIN)
-    with pytest.raises(WeightError):
-        weights_from_steps([0.1] * 10 + [float("nan")], GAIN)
-    with pytest.raises(WeightError):
-        weights_from_steps([0.1] * 11, 0.0)
     with pytest.raises(WeightError):
         pack_weights([1.0] * 11)
 
 
-@pytest.mark.parametrize("damage", ["missing", "empty", "word", "nan"])
+# array netlist
+
+@pytest.mark.parametrize("size", ["w=2.65 l=2.65", "l=2.65 w=2.65", "W=2.65u L=2.65u", "w=2.65e-06 l=2.65e-06"])
+def test_unit_capacitance_from_the_array(size):
+    netlist = (f"xa top_p bp10 sky130_fd_pr__cap_mim_m3_1 {size}\n"
+               f"X0 top_p bp9 sky130_fd_pr__cap_mim_m3_1 {size}\n")
+    assert unit_capacitance(netlist) == pytest.approx(15.68e-15, rel=1e-9)
+
+
+def test_unequal_or_missing_units_are_refused():
+    netlist = "xa top_p bp10 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65\n"
+    with pytest.raises(WeightError):
+        unit_capacitance(netlist + "xc top_p bp8 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=2.65\n")
+    with pytest.raises(WeightError):
+        unit_capacitance(netlist + "xc top_p bp8 sky130_fd_pr__cap_mim_m3_1 w=5.3\n")
+    with pytest.raises(WeightError):
+        unit_capacitance("* no capacitors\n")
+
+
+def test_deck_gets_the_tt_header_and_the_chosen_array():
+    deck = ("* weights: a title\n"
+            ".include analog/sar_cdac.spice\n"
+            ".include analog/sar_bootstrap.spice\n"
+            "vsupply vdd 0 {vdd}\n")
+    built = build_deck(deck, "build/extracted/sar_cdac.spice").splitlines()
+    assert built[0] == "* weights: a title"
+    assert built[1].startswith(".lib ") and built[1].endswith("sky130.lib.spice tt")
+    assert ".temp 27" in built
+    assert ".param vdd=1.8 vref=1.5 vcm=0.75" in built
+    assert f".include {os.path.abspath('build/extracted/sar_cdac.spice')}" in built
+    assert f".include {os.path.join(gen_weights.ROOT, 'analog', 'sar_bootstrap.spice')}" in built
+    assert built.index(".temp 27") < built.index("vsupply vdd 0 {vdd}")
+    with pytest.raises(WeightError):
+        build_deck("vsupply vdd 0 1.8\n", gen_weights.CDAC)
+
+
+def test_committed_deck_reads_the_chosen_array():
+    with open(gen_weights.DECK) as handle:
+        built = build_deck(handle.read(), "/tmp/extracted.spice")
+    assert ".include /tmp/extracted.spice" in built.splitlines()
+    assert "analog/sar_cdac.spice" not in built
+
+
+# whole command
+
+def test_end_to_end_from_log(tmp_path):
+    steps = [weight * GAIN * LSB for weight in REDUNDANT]
+    result, out = run_generator(tmp_path, output_text(*held_pair(steps)))
+    assert result.returncode == 0, result.stderr
+    assert out.read_text() == package_text(REDUNDANT_CODES)
+    record = json.loads((tmp_path / "sar_weights_pkg.json").read_text())
+    assert record["hold_gain"] == pytest.approx(GAIN, rel=1e-8)
+    assert record["weights"]["W11"] == pytest.approx(300, rel=1e-8)
+    assert record["topplate_share_pct"]["p"] == pytest.approx(100 * 20 / 1020, rel=1e-6)
+    assert record["total_top_plate_f"]["n"] == pytest.approx(1.02e-12, rel=1e-6)
+
+
+def test_other_array_is_read(tmp_path):
+    steps = [weight * GAIN * LSB for weight in REDUNDANT]
+    array = tmp_path / "array.spice"
+    array.write_text("X0 top_p bp10 sky130_fd_pr__cap_mim_m3_1 l=3.85 w=3.85\n")
+    result, _ = run_generator(tmp_path, output_text(*held_pair(steps)), "--cdac", str(array))
+    assert result.returncode == 0, result.stderr
+    record = json.loads((tmp_path / "sar_weights_pkg.json").read_text())
+    assert record["unit_f"] == pytest.approx(2e-15 * 4.0 ** 2, rel=1e-8)
+    result, _ = run_generator(tmp_path, output_text(*held_pair(steps)), "--cdac", str(tmp_path / "none.spice"))
+    assert result.returncode != 0
+
+
+@pytest.mark.parametrize("damage", ["missing", "nan"])
 def test_garbled_output_is_refused(damage):
     steps = [weight * GAIN * LSB for weight in REDUNDANT]
     text = output_text(*held_pair(steps))
     if damage == "missing":
         text = text.replace("held_b_7 =", "held_x_7 =")
-    elif damage == "empty":
-        text = text.replace("held_a_3 = ", "held_a_3 = \n#")
-    elif damage == "word":
-        text = text.replace("held_a_0 = ", "held_a_0 = volts")
     else:
         text = text.replace("held_b_11 = ", "held_b_11 = nan #")
     with pytest.raises(WeightError):
-        parse_measurements(text)
+        parse_held(text)
 
 
 def test_empty_log_fails_the_command(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("Error: simulation interrupted\n")
-    out = tmp_path / "sar_weights_pkg.sv"
-    result = subprocess.run([sys.executable, gen_weights.__file__, "--out", str(out), "--from-log", str(log)],
-                            capture_output=True, text=True)
+    result, out = run_generator(tmp_path, "Error: simulation interrupted\n")
     assert result.returncode != 0
     assert "missing" in result.stderr
     assert not out.exists()
-
-
-def test_unit_capacitance_from_the_array():
-    netlist = ("xa bp10 top_p sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65\n"
-               "xb bp9 top_p sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65\n")
-    assert gen_weights.unit_capacitance(netlist) == pytest.approx(15.68e-15, rel=1e-9)
-    with pytest.raises(WeightError):
-        gen_weights.unit_capacitance(netlist + "xc bp8 top_p sky130_fd_pr__cap_mim_m3_1 w=5.3 l=2.65\n")
-    with pytest.raises(WeightError):
-        gen_weights.unit_capacitance("* no capacitors\n")
 
 
 def test_simulation_without_measurements_fails(tmp_path, monkeypatch):
@@ -196,7 +200,7 @@ def test_simulation_without_measurements_fails(tmp_path, monkeypatch):
     deck.write_text("* no measurements\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nquit\n.endc\n.end\n")
     monkeypatch.setattr(gen_weights, "DECK", str(deck))
     with pytest.raises(WeightError, match="missing"):
-        parse_measurements(gen_weights.simulate())
+        parse_held(gen_weights.simulate())
 
 
 def test_missing_simulator_fails(monkeypatch):

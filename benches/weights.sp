@@ -1,22 +1,19 @@
-* Reset weights: steps and hold gain of the loaded array at tt, 1.8 V, 27 C
+* weights: steps, hold gain and fixed top-plate capacitance of the loaded array
 
-.lib PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include analog/sar_cdac.spice
 .include analog/sar_dac_driver.spice
 .include analog/sar_range_driver.spice
 .include analog/sar_bootstrap.spice
 .include analog/sar_comparator.spice
 
-.temp 27
-.param vdd=1.8 vref=1.5 vcm=0.75 swing=0.1
+.param swing=0.1
 * Tight tolerances, because the small steps are differences of charge held on
 * floating nodes.
 .options reltol=1e-5 abstol=1e-14 vntol=1e-7 chgtol=1e-17
 
 * supplies
 vsupply vdd 0 {vdd}
-vreference vref 0 {vref}
+vreference vref 0 dc {vref} ac 0
 
 * input
 * +swing for the first conversion and -swing for the second, so offsets from charge
@@ -119,11 +116,51 @@ xcomparator top_p top_n clkc outp outn vdd 0 sar_comparator
 xloadp outp 0 0 vdd vdd nextp sky130_fd_sc_hd__buf_2
 xloadn outn 0 0 vdd vdd nextn sky130_fd_sc_hd__buf_2
 
+* AC probes, open in every other analysis
+iprobe_p 0 top_p dc 0 ac 0
+iprobe_n 0 top_n dc 0 ac 0
+
 .control
 set num_threads=1
-save top_p top_n
+set numdgt=12
+save top_p top_n sourcep sourcen
+
+* top-plate capacitance at the hold operating point
+* A volt of AC on vref moves every bottom plate through its driver, which gives the
+* coupled share, and a current into each top plate gives its total capacitance. At
+* 1 MHz the drivers are far faster and the off switches far stiffer than that.
+op
+let hold_top_p = v(top_p)
+let hold_top_n = v(top_n)
+print hold_top_p hold_top_n
+alter @vreference[acmag] = 1
+ac lin 1 1meg 1meg
+let ac_frequency = real(frequency)
+let coupled_p_re = real(v(top_p))
+let coupled_p_im = imag(v(top_p))
+let coupled_n_re = real(v(top_n))
+let coupled_n_im = imag(v(top_n))
+print ac_frequency coupled_p_re coupled_p_im coupled_n_re coupled_n_im
+alter @vreference[acmag] = 0
+alter @iprobe_p[acmag] = 1
+ac lin 1 1meg 1meg
+let inject_p_re = real(v(top_p))
+let inject_p_im = imag(v(top_p))
+print inject_p_re inject_p_im
+alter @iprobe_p[acmag] = 0
+alter @iprobe_n[acmag] = 1
+ac lin 1 1meg 1meg
+let inject_n_re = real(v(top_n))
+let inject_n_im = imag(v(top_n))
+print inject_n_re inject_n_im
+alter @iprobe_n[acmag] = 0
+
+* two conversions
 tran 0.1n 9800n
 let difference = v(top_p) - v(top_n)
+let input = v(sourcep) - v(sourcen)
+meas tran input_a find input at=1600n
+meas tran input_b find input at=6600n
 
 * held difference at every evaluation instant, 7 T to 18 T of each conversion
 meas tran held_a_0 find difference at=1750n
@@ -151,7 +188,7 @@ meas tran held_b_9 find difference at=9000n
 meas tran held_b_10 find difference at=9250n
 meas tran held_b_11 find difference at=9500n
 
-set numdgt=12
+print input_a input_b
 print held_a_0 held_a_1 held_a_2 held_a_3 held_a_4 held_a_5 held_a_6 held_a_7 held_a_8 held_a_9 held_a_10 held_a_11
 print held_b_0 held_b_1 held_b_2 held_b_3 held_b_4 held_b_5 held_b_6 held_b_7 held_b_8 held_b_9 held_b_10 held_b_11
 quit
