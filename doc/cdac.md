@@ -72,25 +72,63 @@ at ss. It is back at vref within 21 ns of smp falling at ss, well inside the 125
 
 ## Reset weights
 
-scripts/gen_weights.py runs scripts/gen_weights.sp once in ngspice at tt, 1.8 V and 27 C without mismatch.
-The deck loads the array as in the converter: both sampling switches, the comparator on the top plates
-(held in reset so that its kickback stays out of the steps) and all 22 drivers behind sky130_fd_sc_hd
-buffers. It runs two conversions. The first samples +0.1 V and takes the decisions of an input just above
-mid-scale (D11 = 1, then all 0). The second samples -0.1 V and takes the mirror decisions. Every capacitor
-therefore moves once on each side while the common mode walks down exactly as in a conversion, and each
-step is the mean of its two sides. The held difference is read at every evaluation instant (7 T to 18 T).
+The weights testbench (benches/weights.sp) loads the array as in the converter: both sampling switches,
+the comparator on the top plates (held in reset so that its kickback stays out of the steps) and all 22
+drivers behind sky130_fd_sc_hd buffers. It runs two conversions. The first samples +0.1 V and takes the
+decisions of an input just above mid-scale (D11 = 1, then all 0). The second samples -0.1 V and takes the
+mirror decisions. Every capacitor therefore moves once on each side while the common mode walks down
+exactly as in a conversion. The held difference is read at every evaluation instant (7 T to 18 T).
 
 The hold gain g is the held difference over the input difference, from the two samples, so that offset
 from charge injection drops out. The weights in LSB of the output (2 × 1.5 V / 1024) are
-W_k = step(C_(k-1)) / g / LSB for k = 11 down to 1, and W_0 = W_1 / 2. The script writes the
-SystemVerilog package sar_weights_pkg with each weight rounded to 6 fractional bits, and a JSON file
-beside it with the steps, g, CT and the weights as floats. It stops with a message if ngspice fails or a
-measurement is missing, and refuses weights that do not fall from W11 to W7, that do not fit 16 bits, or
-that sum to less than 512.
+W_k = step(C_(k-1)) / g / LSB for k = 11 down to 1, and W_0 = W_1 / 2. The post script (measure/weights.py)
+prints the weights of each side and their mean, the sum of each side, g and the held offset, which is the
+mean of the two samples. An input at positive full scale is cancelled by the p-side steps alone and one at
+negative full scale by the n-side steps, so the row weight_sum holds the sum of the worse side to at least
+512.5 LSB (design review R3-3).
+
+Before the conversions the deck finds the operating point of hold and runs two small AC analyses at 1 MHz.
+With one volt of AC on vref, every bottom plate follows through its driver, and the top plate moves by the
+coupled part of its capacitance over the total. A current injected into each top plate then gives the
+total CT. The rest, from the switch pair, the comparator input, the wiring and the plate-to-substrate
+parasitic, does not scale with the MIM, and the row topplate_share holds it to 2% of CT on the worse side
+(design review R3-1 and DR-8). The floating top plates settle near ground in that operating point (0.005 V
+at ss, 0.06 V at tt and 0.12 V at ff), close to where a conversion ends and where the switch junctions are
+largest. The topplate_charge testbench shows how little the total moves with the plate voltage: at tt it
+reads 1039.0 fF at 0.02 V and 1037.2 fF at 1.42 V, against 1038.2 fF here.
+
+Both rows run at every corner over three mismatch samples. These are the figures of
+`signoff sim signoff/sar_adc.toml weights topplate_charge --corner tt,ss,ff --samples 3 -j 2`:
+
+| corner | weight sum, worse side | fixed share of CT | CT | fixed part | g | held offset |
+|---|---|---|---|---|---|---|
+| tt | 517.88 to 517.91 LSB | 2.011 to 2.012% | 1038 fF | 20.9 fF | 0.96962 to 0.96968 | -72 to 152 uV |
+| ss | 519.08 to 519.10 LSB | 1.786 to 1.787% | 1234 fF | 22.0 fF | 0.96980 to 0.96984 | -131 to 119 uV |
+| ff | 515.84 to 515.96 LSB | 2.290 to 2.292% | 865 fF | 19.8 fF | 0.97025 to 0.97046 | -85 to 236 uV |
+
+The sum moves by less than 0.15 LSB over the samples, because a mismatch draw moves each capacitor and CT
+together. The share misses its 2% at tt and ff. The fixed part changes far less than the MIM over the
+corners, so the share follows CT, which is 17% smaller at ff (cap low) than at tt. The held offset shows how
+well the two sides match (switch pairs, range drivers and arrays), and it stays below 0.1 LSB. The
+specification sets no limit on offset, so the row held_offset only reports it.
+
+### Reset-weight package
+
+scripts/gen_weights.py runs the same deck once in ngspice at tt, 1.8 V and 27 C without mismatch. It puts
+its own .lib call, the kit's cell library, the temperature and the parameters after the title line, where
+signoff would supply them, and reuses the post script's arithmetic. It writes the SystemVerilog package
+sar_weights_pkg with each weight rounded to 6 fractional bits, and a JSON file beside it with the steps, g,
+CT, the fixed share and the weights as floats. It stops with a message if ngspice fails or a measurement is
+missing, and refuses weights that do not fall from W11 to W7, that do not fit 16 bits, or that sum to less
+than 512.
 
 ```
-python3 scripts/gen_weights.py --out rtl/sar_weights_pkg.sv
+make weights
+python3 scripts/gen_weights.py --out rtl/sar_weights_pkg.sv --cdac build/extracted/sar_cdac.spice
 ```
+
+The second form loads another netlist of the array in place of analog/sar_cdac.spice, for example the one
+that `signoff extract signoff/sar_cdac.toml sar_cdac` writes once the array is drawn.
 
 At tt the run gives these values:
 
@@ -109,7 +147,8 @@ At tt the run gives these values:
 | C0 | 1.3850 mV | W1 | 0.484 |
 | | | W0 | 0.250 |
 
-g is 0.9696 (1 - Ce/CT would give 0.9698), CT is 1.038 pF and the weights sum to 517.9.
+g is 0.9696 (1 - Ce/CT would give 0.9698), CT is 1.038 pF, the fixed part is 2.01% of it and the weights
+sum to 517.9.
 
 ## Testbenches
 
