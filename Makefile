@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 RTL := rtl/sar_weights_pkg.sv rtl/sar_logic.sv
 CIRCUITS := $(wildcard analog/*.spice)
 
-.PHONY: all rtl weights test convert signoff clean
+.PHONY: all rtl weights test convert signoff crossings clean
 
 all: rtl weights
 
@@ -32,6 +32,11 @@ convert: rtl
 
 signoff: all
 	signoff run signoff/sar_adc.toml
+
+# each block's shortest bench at the corner crossings, outside CI; BLOCKS=comparator reruns one block
+BLOCKS ?=
+crossings:
+	$(PYTHON) scripts/crossings.py $(BLOCKS)
 
 clean:
 	rm -rf build
