@@ -87,15 +87,16 @@ mean of the two samples. An input at positive full scale is cancelled by the p-s
 negative full scale by the n-side steps, so the row weight_sum holds the sum of the worse side to at least
 512.5 LSB (design review R3-3).
 
-Before the conversions the deck finds the operating point of hold and runs two small AC analyses at 1 MHz.
+Before the conversions the deck finds the operating point of hold and runs three small AC analyses at 1 MHz.
 With one volt of AC on vref, every bottom plate follows through its driver, and the top plate moves by the
 coupled part of its capacitance over the total. A current injected into each top plate then gives the
 total CT. The rest, from the switch pair, the comparator input, the wiring and the plate-to-substrate
 parasitic, does not scale with the MIM, and the row topplate_share holds it to 2% of CT on the worse side
 (design review R3-1 and DR-8). The floating top plates settle near ground in that operating point (0.005 V
 at ss, 0.06 V at tt and 0.12 V at ff), close to where a conversion ends and where the switch junctions are
-largest. The topplate_charge testbench shows how little the total moves with the plate voltage: at tt it
-reads 1039.0 fF at 0.02 V and 1037.2 fF at 1.42 V, against 1038.2 fF here.
+largest. The topplate_charge testbench shows how little the total moves with the plate voltage. At tt and -20 C
+it reads 1039.0 fF at 0.02 V and 1037.2 fF at 1.42 V (`signoff sim signoff/sar_adc.toml topplate_charge
+--corner tt`), against 1038.2 fF here from `make weights`.
 
 Both rows run at every corner over three mismatch samples. These are the figures of
 `signoff sim signoff/sar_adc.toml weights topplate_charge --corner tt,ss,ff --samples 3 -j 2`:
@@ -104,7 +105,7 @@ Both rows run at every corner over three mismatch samples. These are the figures
 |---|---|---|---|---|---|---|
 | tt | 517.88 to 517.91 LSB | 2.011 to 2.012% | 1038 fF | 20.9 fF | 0.96962 to 0.96968 | -72 to 152 uV |
 | ss | 519.08 to 519.10 LSB | 1.786 to 1.787% | 1234 fF | 22.0 fF | 0.96980 to 0.96984 | -131 to 119 uV |
-| ff | 515.84 to 515.96 LSB | 2.290 to 2.292% | 865 fF | 19.8 fF | 0.97025 to 0.97046 | -85 to 236 uV |
+| ff | 515.84 to 515.95 LSB | 2.291 to 2.292% | 865 fF | 19.8 fF | 0.97025 to 0.97046 | -85 to 236 uV |
 
 The sum moves by less than 0.15 LSB over the samples, because a mismatch draw moves each capacitor and CT
 together. The share misses its 2% at tt and ff. The fixed part changes far less than the MIM over the
