@@ -9,7 +9,7 @@ KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 KIT_MODELS := $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 CIRCUITS := $(wildcard analog/*.spice)
 
-.PHONY: all rtl weights test convert signoff clean
+.PHONY: all rtl weights test convert signoff crossings clean
 
 all: rtl weights
 
@@ -22,7 +22,7 @@ build/rtl/sar_cosim.vvp: $(RTL) cosim/sar_cosim.sv
 # reset weights from a tt simulation of the loaded array; signoff compares them with rtl/
 weights: build/weights/sar_weights_pkg.sv
 
-build/weights/sar_weights_pkg.sv: scripts/gen_weights.py scripts/gen_weights.sp $(CIRCUITS)
+build/weights/sar_weights_pkg.sv: scripts/gen_weights.py benches/weights.sp measure/weights.py $(CIRCUITS)
 	mkdir -p $(dir $@)
 	$(PYTHON) scripts/gen_weights.py --out $@
 
@@ -35,6 +35,11 @@ convert: rtl
 
 signoff: all
 	signoff run signoff/sar_adc.toml
+
+# each block's shortest bench at the corner crossings, outside CI; BLOCKS=comparator reruns one block
+BLOCKS ?=
+crossings:
+	$(PYTHON) scripts/crossings.py $(BLOCKS)
 
 clean:
 	rm -rf build
