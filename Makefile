@@ -1,14 +1,16 @@
 # eurus-bridge: build, tests and sign-off
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+PDK_ROOT ?= /opt/pdk
 export TMPDIR ?= /tmp
 
 RTL := rtl/sar_weights_pkg.sv rtl/sar_logic.sv
 CIRCUITS := $(wildcard analog/*.spice)
 
-.PHONY: all rtl weights test convert signoff clean
+.PHONY: all rtl weights layout png test convert signoff clean
 
-all: rtl weights
+all: rtl weights layout
 
 rtl: build/rtl/sar_cosim.vvp
 
@@ -22,6 +24,21 @@ weights: build/weights/sar_weights_pkg.sv
 build/weights/sar_weights_pkg.sv: scripts/gen_weights.py scripts/gen_weights.sp $(CIRCUITS)
 	mkdir -p $(dir $@)
 	$(PYTHON) scripts/gen_weights.py --out $@
+
+# the drawn CDAC, from its Magic script; magic gets no stdin so that a script error ends the run
+layout: build/layout/sar_cdac.gds
+
+build/layout/sar_cdac.gds: layout/sar_cdac.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< \
+		< /dev/null > build/layout/magic.log 2>&1
+	test -s $@ || { tail -n 20 build/layout/magic.log; exit 1; }
+
+png: doc/sar_cdac_layout.png
+
+doc/sar_cdac_layout.png: build/layout/sar_cdac.gds layout/png.py
+	$(KLAYOUT_PYTHON) layout/png.py $< $@
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
