@@ -49,6 +49,7 @@ convert: rtl
 
 signoff: all
 	signoff run signoff/sar_adc.toml
+	signoff run signoff/sar_cdac.toml
 
 clean:
 	rm -rf build

@@ -9,6 +9,9 @@
 * range extension needs. Units are never merged, so each keeps its own mismatch draw.
 * The first terminal of every unit is its capm top plate, on top_p, top_n or mid. The met3
 * plate, which carries the plate-to-substrate capacitance, goes on the bottom-plate net.
+* The array is drawn (layout/sar_cdac.tcl), so this netlist has no wire loads. Plate-to-substrate
+* and wiring capacitance come from the extracted layout, which the benches simulate in its place.
+* vss only ties the dummy ring, which LVS drops.
 
 * p side, MSB array
 * C10, 32 Cu
@@ -305,43 +308,5 @@ xc0n_0 mid_n bn0 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
 xc0n_1 mid_n bn0 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
 * termination, never switched
 xtermn mid_n vdum sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
-
-* Wire loads (estimates)
-* The kit's MIM model has no plate-to-substrate term. We take 0.65 fF a unit for the met3
-* bottom plate and its strap (12.4 aF/um2 and 41 aF/um over a 2.93 um plate, plus 0.07 fF
-* of strap) and 5 fF for the top-plate trunk to the switch and comparator. The bridge
-* node gets 3 fF of wiring plus the bridge's own bottom plate, which together form CPL.
-* p side
-ctop_p top_p vss 5f
-cmid_p mid_p vss 3f
-cbridge_p mid_p vss 1.3f
-cbottom10_p bp10 vss 20.8f
-cbottom9_p bp9 vss 10.4f
-cbottom8_p bp8 vss 5.2f
-cbottom7_p bp7 vss 2.6f
-cbottom6_p bp6 vss 1.3f
-cbottom5_p bp5 vss 0.65f
-cbottom4_p bp4 vss 20.8f
-cbottom3_p bp3 vss 10.4f
-cbottom2_p bp2 vss 5.2f
-cbottom1_p bp1 vss 2.6f
-cbottom0_p bp0 vss 1.3f
-cterm_p vdum vss 0.65f
-* n side
-ctop_n top_n vss 5f
-cmid_n mid_n vss 3f
-cbridge_n mid_n vss 1.3f
-cbottom10_n bn10 vss 20.8f
-cbottom9_n bn9 vss 10.4f
-cbottom8_n bn8 vss 5.2f
-cbottom7_n bn7 vss 2.6f
-cbottom6_n bn6 vss 1.3f
-cbottom5_n bn5 vss 0.65f
-cbottom4_n bn4 vss 20.8f
-cbottom3_n bn3 vss 10.4f
-cbottom2_n bn2 vss 5.2f
-cbottom1_n bn1 vss 2.6f
-cbottom0_n bn0 vss 1.3f
-cterm_n vdum vss 0.65f
 
 .ends sar_cdac
