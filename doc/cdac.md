@@ -41,8 +41,9 @@ and 85 C. If the switch load comes down to a few fF, the unit can shrink back to
 
 ## Wire-load estimates
 
-The kit's MIM model has no plate-to-substrate term, so the schematic carries these estimates until the
-array is extracted:
+The kit's MIM model has no plate-to-substrate term, so the schematic carried these estimates until the
+array was drawn. The benches now simulate the extracted array instead, and the section below compares it
+with them.
 
 | net | estimate | basis |
 |---|---|---|
@@ -50,6 +51,114 @@ array is extracted:
 | top_p, top_n | 5 fF | short met4 trunk to the switch and comparator |
 | mid_p, mid_n | 3 fF wiring plus 1.3 fF of bridge bottom plate | |
 
+## Layout
+
+layout/sar_cdac.tcl draws both sides in one cell in Magic, from the kit's MIM generator, and `make layout`
+writes build/layout/sar_cdac.gds. The p side sits left of the centre line and the n side is its mirror
+image. Each side is a grid of 13 rows by 11 columns of unit slots at a 5.71 um by 4.25 um pitch, inside
+a ring of dummy units. The 1.2 um gap between met3 plates keeps every capm 1.4 um from the next plate
+(capm.11 asks 1.34 um). The generated unit has its met4 end contact to the met3 plate on the side that
+faces the centre line.
+
+![sar_cdac layout](sar_cdac_layout.png)
+
+The picture comes from `make png` (layout/png.py, KLayout) and shows met1 (blue), met2 (pink), met3
+(green), capm (yellow) and met4 (red).
+
+### Floorplan and centroid map
+
+The middle five columns hold the MSB array and the bridge (65 slots, top plates on top_p). The three
+columns on each side of them hold the LSB array and the terminating unit (63 units and one spare slot,
+top plates on mid_p). Every capacitor takes pairs of slots that are point-symmetric about the centre
+slot (row 6, column 5), so its centroid sits exactly there. C5 takes the centre slot itself. The one
+exception is the terminating unit, whose partner slot is a dummy. It never switches, so only its sum with
+the LSB array matters. Pairs are dealt along a column serpentine by the lowest set bit of their index,
+so C10 and C4 fall on a checkerboard and the smaller capacitors are spread between them. This is the p
+side, with row 12 at the top, the outer column on the left and `.` for a dummy:
+
+```
+ .  3  4 10  9 10  9 10  4  3  4
+ .  4  2  8 10  8 10  9  3  4  2
+ .  0  4 10  6 10  7 10  4  1  4
+ .  4  3  9 10  9 10  8  2  4  3
+ .  3  4 10  9 10  9 10  4  3  4
+ .  4  1  7 10  B 10  9  3  4  .
+ .  2  4 10  8  5  8 10  4  2  .
+ T  4  3  9 10  B 10  7  1  4  .
+ 4  3  4 10  9 10  9 10  4  3  .
+ 3  4  2  8 10  9 10  9  3  4  .
+ 4  1  4 10  7 10  6 10  4  0  .
+ 2  4  3  9 10  8 10  8  2  4  .
+ 4  3  4 10  9 10  9 10  4  3  .
+```
+
+The numbers are the capacitors C10 to C0, B is the bridge and T the terminating unit.
+
+### Wiring
+
+A met4 strip runs up each column through the top-plate contacts, and one met4 jumper in a row gap joins
+the columns of each group. The top plates leave on a short trunk through a gap in the ring above
+column 5, where top_p is labelled. No bottom-plate wire runs under or beside it. Apart from the strips
+and jumpers where they cross a gap, the top-plate met4 stays inside the met3 plates. The two LSB groups
+leave through ring gaps under columns 2 and 8 and drop to a met2 bus below the array, which the bridge's
+met3 plates reach through a met1 track under column 5.
+
+Every bottom plate goes down from the met3 end of the unit through via2 to a met2 plate under the unit,
+and through via1 to a met1 track of its net under the column. The tracks end on met2 buses below the
+array, labelled at the outer end. The met2 plates reach into the gaps between units, so the top-plate
+strips see bottom plates under the gaps and not the substrate. Each dummy has its top plate strapped to
+its met4 end contact and its met3 plate on a vss track, so LVS drops it as a shorted dummy. The vss and
+vdum buses join the two sides, and a substrate tap on the vss bus ties the substrate to vss.
+
+### Area and capacitances
+
+The cell is 149.2 um by 72.9 um, 0.0109 mm2 (signoff's sar_cdac.area_um2) against the 0.03 mm2 budget. signoff's drc (KLayout deck and
+Magic's full rules) and lvs pass, with 256 devices and 28 ports matched.
+
+The table compares the extracted capacitances with the estimates. They come from
+`signoff extract signoff/sar_cdac.toml sar_cdac` (capacitance only), and both sides give the same values.
+"To vss" includes the substrate.
+
+| net | estimate | extracted to vss | extracted to other nets |
+|---|---|---|---|
+| top_p | 5 fF | 2.87 fF | 2.88 fF to mid_p, 81.4 fF to its own bottom plates |
+| mid_p | 4.3 fF | 8.82 fF | 2.88 fF to top_p, 1.18 fF to vdum, 96.2 fF to bottom plates |
+
+With the switch and comparator the fixed top-plate part comes to about 18.2 fF, against the 20.3 fF in
+the Unit size table. Magic counts the met4 contact over each capm as met4-to-met3 capacitance, 0.84 fF for a
+lone unit and about 1.25 fF a unit in the array, where the strips add to it. It appears on every unit and
+links its own two plates, so it scales the array (CT grows by about 8%) and adds nothing to the fixed
+part. It also accounts for most of the coupling between top_p and mid_p (2.5 fF from the two bridge units)
+and for the 1.18 fF between mid_p and vdum (the terminating unit). The bridge node gets 8.8 fF to vss,
+twice the estimate, mostly from the bridge's met3 plates, its wiring and the LSB units next to the ring.
+The 4.5 fF above the estimate adds to CPL and moves the LSB weights by about 0.4%.
+
+The bottom plates carry more than the estimate because of the met2 plates, tracks and buses. That loads
+only the drivers, and the coupling between bottom plates is larger still (100 to 140 fF for C10 and C4).
+
+| capacitor | units | estimate to vss | extracted to vss | to top_p | to mid_p |
+|---|---|---|---|---|---|
+| C10 (bp10) | 32 | 20.8 fF | 43.2 fF | 40.2 fF | 10.9 fF |
+| C9 (bp9) | 16 | 10.4 fF | 21.3 fF | 20.0 fF | 4.7 fF |
+| C8 (bp8) | 8 | 5.2 fF | 12.3 fF | 10.4 fF | 1.2 fF |
+| C7 (bp7) | 4 | 2.6 fF | 14.3 fF | 5.0 fF | 0.4 fF |
+| C6 (bp6) | 2 | 1.3 fF | 10.1 fF | 2.6 fF | 0.1 fF |
+| C5 (bp5) | 1 | 0.65 fF | 3.2 fF | 1.4 fF | 1.7 fF |
+| C4 (bp4) | 32 | 20.8 fF | 56.9 fF | 1.0 fF | 39.4 fF |
+| C3 (bp3) | 16 | 10.4 fF | 27.2 fF | 0.5 fF | 19.8 fF |
+| C2 (bp2) | 8 | 5.2 fF | 21.8 fF | 0.3 fF | 10.4 fF |
+| C1 (bp1) | 4 | 2.6 fF | 15.2 fF | 0.2 fF | 5.3 fF |
+| C0 (bp0) | 2 | 1.3 fF | 12.4 fF | 0.0 fF | 2.4 fF |
+| termination (vdum, both sides) | 2 | 1.3 fF | 29.1 fF | | 1.2 fF a side |
+
+The direct couplings from the LSB bottom plates to top_p bypass the bridge, so they raise the LSB
+weights a little. Calibration takes that out with the rest of the bridge error.
+
+The array's own row, switch_sfdr_extracted, reads 99.04 dB at ss and 85 C
+(`signoff run signoff/sar_cdac.toml -j 2`). The planted fault tests/faults/cdac_centroid_slip.patch
+deals one C9 slot of the map to C8, and lvs finds it.
+
+## Drivers
 ## Drivers
 
 Twenty sar_dac_driver cells drive every bottom plate except C6. Each is an inverter whose pfet source is
