@@ -1,6 +1,7 @@
 # eurus-bridge: build, tests and sign-off
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 PDK_ROOT ?= /opt/pdk
 export TMPDIR ?= /tmp
 
@@ -9,9 +10,9 @@ KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 KIT_MODELS := $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 CIRCUITS := $(wildcard analog/*.spice)
 
-.PHONY: all rtl weights test convert signoff crossings clean
+.PHONY: all rtl weights layout extract png test convert signoff crossings clean
 
-all: rtl weights
+all: rtl layout weights
 
 rtl: build/rtl/sar_cosim.vvp
 
@@ -22,9 +23,32 @@ build/rtl/sar_cosim.vvp: $(RTL) cosim/sar_cosim.sv
 # reset weights from a tt simulation of the loaded array; signoff compares them with rtl/
 weights: build/weights/sar_weights_pkg.sv
 
-build/weights/sar_weights_pkg.sv: scripts/gen_weights.py benches/weights.sp measure/weights.py $(CIRCUITS)
+build/weights/sar_weights_pkg.sv: scripts/gen_weights.py benches/weights.sp measure/weights.py $(CIRCUITS) \
+		build/extracted/sar_cdac.spice
 	mkdir -p $(dir $@)
-	$(PYTHON) scripts/gen_weights.py --out $@
+	$(PYTHON) scripts/gen_weights.py --cdac build/extracted/sar_cdac.spice --out $@
+
+# the drawn CDAC, from its Magic script; magic gets no stdin so that a script error ends the run
+layout: build/layout/sar_cdac.gds
+
+build/layout/sar_cdac.gds: layout/sar_cdac.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< \
+		< /dev/null > build/layout/magic.log 2>&1
+	test -s $@ || { tail -n 20 build/layout/magic.log; exit 1; }
+
+# capacitance-only extraction of the drawn array, as the converter benches simulate it
+extract: build/extracted/sar_cdac.spice
+
+build/extracted/sar_cdac.spice: build/layout/sar_cdac.gds analog/sar_cdac.spice signoff/sar_cdac.toml
+	signoff extract signoff/sar_cdac.toml sar_cdac
+	test -s $@
+
+png: doc/sar_cdac_layout.png
+
+doc/sar_cdac_layout.png: build/layout/sar_cdac.gds layout/png.py
+	$(KLAYOUT_PYTHON) layout/png.py $< $@
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
@@ -35,6 +59,7 @@ convert: rtl
 
 signoff: all
 	signoff run signoff/sar_adc.toml
+	signoff run signoff/sar_cdac.toml
 
 # each block's shortest bench at the corner crossings, outside CI; BLOCKS=comparator reruns one block
 BLOCKS ?=
