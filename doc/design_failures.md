@@ -89,3 +89,32 @@ with tight charge tolerances.
 
 **Hold leakage read as settling error at ff.** It showed as 0.08 mV. The settling bench now
 extrapolates the droop line back to the 125 ns point.
+
+**The fixed top-plate share missed 2% at tt and ff.** The weights testbench measured 20.9 fF of
+top-plate capacitance that does not scale with the MIM, 2.01% of CT at tt and 2.29% at ff, where cap
+low shrinks CT by 17% and the fixed part hardly moves. The 8 um switch and its dummy were the largest
+part (about 12 fF). At 5 um they put about 8.7 fF on the plate, the on-resistance stays under 400 ohm at
+ss, 1.71 V and 85 C, and switch_sfdr went from 97.0 dB to 105.2 dB on the schematic. With the extracted
+array the share is 1.51% at worst (ff).
+
+## Layout
+
+**Ports bp2, bn2 and vdum were shorted at the first LVS.** The met2 plates under the units reached into
+the gaps toward the dummies and overlapped at diagonal corners. The extensions now stop 0.55 um short of
+the corners.
+
+**met2.3b failed between the met2 plates.** Plates wider than 3 um need 0.28 um of spacing, and the
+slits between them were 0.2 um. They are now 0.3 um.
+
+**The extracted subcircuit had a floating substrate node.** With no tap, Magic left an internal
+untied_substrate node. A substrate tap on the vss bus ties it to vss.
+
+**The bridge node first extracted at 15.1 fF to ground.** The mid bus and its track ran next to vss.
+Moving them apart, giving the bridge units pads instead of plates and bringing the exits in to columns 2
+and 8 brought it to 8.8 fF.
+
+## Converter testbench
+
+**The converter's end levels read 0.5 LSB worse once vref came through the package.** The on-chip
+reference rings by about 2 mV for 2 ns exactly at the sampling edge, as Ce returns to it, and the
+ideal code was taken from the on-chip vref at that edge. It is now taken from the bench's source.
