@@ -9,8 +9,9 @@ crossings below, so one short testbench of every block is run once at each of th
 corners live in crossings/sar_adc_crossings.toml, which includes signoff/sar_adc.toml, so every row
 is judged by signoff against its own limit exactly as at the sign-off corners. Where a row holds a
 testbench over mismatch, that testbench runs two fixed-seed samples here, because signoff sim takes
-no single sample, and every other row is judged on the nominal run. All figures are from the
-schematic, with estimated wire loads.
+no single sample, and every other row is judged on the nominal run. The array is simulated from
+its extracted netlist and every other block from its schematic with estimated wire loads. signoff
+labels every row of this configuration "on the schematic", including those on the array.
 
 | crossing | transistors | supply | temperature | passives |
 |---|---|---|---|---|
@@ -25,7 +26,7 @@ renews its record and this page and leaves the other records alone.
 
 ## Summary
 
-These rows miss their limits: topplate_share at ff_1v71_hot (2.30982 %, at most 2); topplate_share at ss_rc_low_hot (2.52525 %, at most 2).
+Every row that was run holds at every crossing.
 
 ## sar_bootstrap: topplate_charge
 
@@ -35,40 +36,40 @@ The rows of this testbench sweep -20 and 85 C at every corner, so each run is he
 |---|---|---|---|
 | ss | `signoff sim crossings/sar_adc_crossings.toml topplate_charge --corner ss --at temp=-20 --samples 2 -j 2 --out build/crossings/sar_bootstrap/ss` | 5 s | ran |
 | ff_1v71_hot | `signoff sim crossings/sar_adc_crossings.toml topplate_charge --corner ff_1v71_hot --at temp=85 --samples 2 -j 2 --out build/crossings/sar_bootstrap/ff_1v71_hot` | 5 s | ran |
-| ss_rc_low_hot | `signoff sim crossings/sar_adc_crossings.toml topplate_charge --corner ss_rc_low_hot --at temp=85 --samples 2 -j 2 --out build/crossings/sar_bootstrap/ss_rc_low_hot` | 6 s | ran |
+| ss_rc_low_hot | `signoff sim crossings/sar_adc_crossings.toml topplate_charge --corner ss_rc_low_hot --at temp=85 --samples 2 -j 2 --out build/crossings/sar_bootstrap/ss_rc_low_hot` | 5 s | ran |
 | ff_rc_high_cold | `signoff sim crossings/sar_adc_crossings.toml topplate_charge --corner ff_rc_high_cold --at temp=-20 --samples 2 -j 2 --out build/crossings/sar_bootstrap/ff_rc_high_cold` | 5 s | ran |
 | ss_1v89_hot | `signoff sim crossings/sar_adc_crossings.toml topplate_charge --corner ss_1v89_hot --at temp=85 --samples 2 -j 2 --out build/crossings/sar_bootstrap/ss_1v89_hot` | 5 s | ran |
 
 | crossing | row | limit | worst | where | spread | status |
 |---|---|---|---|---|---|---|
-| ss | topplate_distortion | at most 0.18 | 0.0438083 mV | ss temp=-20.0 | one run | met on the schematic |
-| ss | topplate_distortion_samples | at most 0.18 | 0.0438975 mV | ss temp=-20.0 sample 2 | 2 values from 0.043717 to 0.043897 | met on the schematic |
-| ff_1v71_hot | topplate_distortion | at most 0.18 | 0.0535434 mV | ff_1v71_hot temp=85.0 | one run | met on the schematic |
-| ff_1v71_hot | topplate_distortion_samples | at most 0.18 | 0.0536601 mV | ff_1v71_hot temp=85.0 sample 2 | 2 values from 0.05355 to 0.05366 | met on the schematic |
-| ss_rc_low_hot | topplate_distortion | at most 0.18 | 0.0675432 mV | ss_rc_low_hot temp=85.0 | one run | met on the schematic |
-| ss_rc_low_hot | topplate_distortion_samples | at most 0.18 | 0.0677338 mV | ss_rc_low_hot temp=85.0 sample 2 | 2 values from 0.067425 to 0.067734 | met on the schematic |
-| ff_rc_high_cold | topplate_distortion | at most 0.18 | 0.0308925 mV | ff_rc_high_cold temp=-20.0 | one run | met on the schematic |
-| ff_rc_high_cold | topplate_distortion_samples | at most 0.18 | 0.030946 mV | ff_rc_high_cold temp=-20.0 sample 2 | 2 values from 0.030844 to 0.030946 | met on the schematic |
-| ss_1v89_hot | topplate_distortion | at most 0.18 | 0.0458177 mV | ss_1v89_hot temp=85.0 | one run | met on the schematic |
-| ss_1v89_hot | topplate_distortion_samples | at most 0.18 | 0.0459366 mV | ss_1v89_hot temp=85.0 sample 2 | 2 values from 0.045748 to 0.045937 | met on the schematic |
+| ss | topplate_distortion | at most 0.18 | 0.0295339 mV | ss temp=-20.0 | one run | met on the schematic |
+| ss | topplate_distortion_samples | at most 0.18 | 0.0296366 mV | ss temp=-20.0 sample 2 | 2 values from 0.029528 to 0.029637 | met on the schematic |
+| ff_1v71_hot | topplate_distortion | at most 0.18 | 0.0331281 mV | ff_1v71_hot temp=85.0 | one run | met on the schematic |
+| ff_1v71_hot | topplate_distortion_samples | at most 0.18 | 0.0331456 mV | ff_1v71_hot temp=85.0 sample 2 | 2 values from 0.033097 to 0.033146 | met on the schematic |
+| ss_rc_low_hot | topplate_distortion | at most 0.18 | 0.0419714 mV | ss_rc_low_hot temp=85.0 | one run | met on the schematic |
+| ss_rc_low_hot | topplate_distortion_samples | at most 0.18 | 0.0421167 mV | ss_rc_low_hot temp=85.0 sample 2 | 2 values from 0.041945 to 0.042117 | met on the schematic |
+| ff_rc_high_cold | topplate_distortion | at most 0.18 | 0.0203928 mV | ff_rc_high_cold temp=-20.0 | one run | met on the schematic |
+| ff_rc_high_cold | topplate_distortion_samples | at most 0.18 | 0.0204442 mV | ff_rc_high_cold temp=-20.0 sample 2 | 2 values from 0.020389 to 0.020444 | met on the schematic |
+| ss_1v89_hot | topplate_distortion | at most 0.18 | 0.0286916 mV | ss_1v89_hot temp=85.0 | one run | met on the schematic |
+| ss_1v89_hot | topplate_distortion_samples | at most 0.18 | 0.0287793 mV | ss_1v89_hot temp=85.0 sample 2 | 2 values from 0.028674 to 0.028779 | met on the schematic |
 
 | crossing | run | topplate_error_mv | topplate_hd3_dbc | topplate_end_cap_ff |
 |---|---|---|---|---|
-| ss | temp=-20.0 | 0.043808 | -86.683 | 1235.4 |
-| ss | temp=-20.0 sample 1 | 0.043717 | -86.701 | 1235.4 |
-| ss | temp=-20.0 sample 2 | 0.043897 | -86.665 | 1235.2 |
-| ff_1v71_hot | temp=85.0 | 0.053543 | -84.946 | 865.64 |
-| ff_1v71_hot | temp=85.0 sample 1 | 0.05355 | -84.945 | 865.65 |
-| ff_1v71_hot | temp=85.0 sample 2 | 0.05366 | -84.927 | 865.46 |
-| ss_rc_low_hot | temp=85.0 | 0.067543 | -82.926 | 867.81 |
-| ss_rc_low_hot | temp=85.0 sample 1 | 0.067425 | -82.941 | 867.8 |
-| ss_rc_low_hot | temp=85.0 sample 2 | 0.067734 | -82.901 | 867.66 |
-| ff_rc_high_cold | temp=-20.0 | 0.030892 | -89.717 | 1233.4 |
-| ff_rc_high_cold | temp=-20.0 sample 1 | 0.030844 | -89.731 | 1233.4 |
-| ff_rc_high_cold | temp=-20.0 sample 2 | 0.030946 | -89.702 | 1233.2 |
-| ss_1v89_hot | temp=85.0 | 0.045818 | -86.297 | 1235.6 |
-| ss_1v89_hot | temp=85.0 sample 1 | 0.045748 | -86.31 | 1235.6 |
-| ss_1v89_hot | temp=85.0 sample 2 | 0.045937 | -86.274 | 1235.4 |
+| ss | temp=-20.0 | 0.029534 | -90.107 | 1313.2 |
+| ss | temp=-20.0 sample 1 | 0.029528 | -90.109 | 1313.3 |
+| ss | temp=-20.0 sample 2 | 0.029637 | -90.077 | 1313.3 |
+| ff_1v71_hot | temp=85.0 | 0.033128 | -89.115 | 944.06 |
+| ff_1v71_hot | temp=85.0 sample 1 | 0.033097 | -89.123 | 944.14 |
+| ff_1v71_hot | temp=85.0 sample 2 | 0.033146 | -89.11 | 944.17 |
+| ss_rc_low_hot | temp=85.0 | 0.041971 | -87.057 | 945.4 |
+| ss_rc_low_hot | temp=85.0 sample 1 | 0.041945 | -87.062 | 945.48 |
+| ss_rc_low_hot | temp=85.0 sample 2 | 0.042117 | -87.027 | 945.54 |
+| ff_rc_high_cold | temp=-20.0 | 0.020393 | -93.324 | 1311.8 |
+| ff_rc_high_cold | temp=-20.0 sample 1 | 0.020389 | -93.325 | 1311.9 |
+| ff_rc_high_cold | temp=-20.0 sample 2 | 0.020444 | -93.302 | 1312 |
+| ss_1v89_hot | temp=85.0 | 0.028692 | -90.361 | 1313.2 |
+| ss_1v89_hot | temp=85.0 sample 1 | 0.028674 | -90.366 | 1313.3 |
+| ss_1v89_hot | temp=85.0 sample 2 | 0.028779 | -90.334 | 1313.4 |
 
 ## sar_cdac: weights
 
@@ -76,42 +77,42 @@ The weights testbench takes about 2 minutes against about 80 s for cdac_settle, 
 
 | crossing | command | run time | result |
 |---|---|---|---|
-| ss | `signoff sim crossings/sar_adc_crossings.toml weights --corner ss --samples 2 -j 2 --out build/crossings/sar_cdac/ss` | 2.3 min | ran |
-| ff_1v71_hot | `signoff sim crossings/sar_adc_crossings.toml weights --corner ff_1v71_hot --samples 2 -j 2 --out build/crossings/sar_cdac/ff_1v71_hot` | 2.0 min | ran |
-| ss_rc_low_hot | `signoff sim crossings/sar_adc_crossings.toml weights --corner ss_rc_low_hot --samples 2 -j 2 --out build/crossings/sar_cdac/ss_rc_low_hot` | 2.2 min | ran |
-| ff_rc_high_cold | `signoff sim crossings/sar_adc_crossings.toml weights --corner ff_rc_high_cold --samples 2 -j 2 --out build/crossings/sar_cdac/ff_rc_high_cold` | 2.4 min | ran |
-| ss_1v89_hot | `signoff sim crossings/sar_adc_crossings.toml weights --corner ss_1v89_hot --samples 2 -j 2 --out build/crossings/sar_cdac/ss_1v89_hot` | 2.1 min | ran |
+| ss | `signoff sim crossings/sar_adc_crossings.toml weights --corner ss --samples 2 -j 2 --out build/crossings/sar_cdac/ss` | 2.1 min | ran |
+| ff_1v71_hot | `signoff sim crossings/sar_adc_crossings.toml weights --corner ff_1v71_hot --samples 2 -j 2 --out build/crossings/sar_cdac/ff_1v71_hot` | 2.1 min | ran |
+| ss_rc_low_hot | `signoff sim crossings/sar_adc_crossings.toml weights --corner ss_rc_low_hot --samples 2 -j 2 --out build/crossings/sar_cdac/ss_rc_low_hot` | 2.3 min | ran |
+| ff_rc_high_cold | `signoff sim crossings/sar_adc_crossings.toml weights --corner ff_rc_high_cold --samples 2 -j 2 --out build/crossings/sar_cdac/ff_rc_high_cold` | 2.2 min | ran |
+| ss_1v89_hot | `signoff sim crossings/sar_adc_crossings.toml weights --corner ss_1v89_hot --samples 2 -j 2 --out build/crossings/sar_cdac/ss_1v89_hot` | 2.3 min | ran |
 
 | crossing | row | limit | worst | where | spread | status |
 |---|---|---|---|---|---|---|
-| ss | weight_sum | at least 512.5 | 519.075 LSB | ss sample 2 | 2 values from 519.08 to 519.08 | met on the schematic |
-| ss | topplate_share | at most 2 | 1.7868 % | ss sample 2 | 2 values from 1.7866 to 1.7868 | met on the schematic |
-| ss | held_offset | no limit | 118.63 uV | ss sample 1 | 2 values from -130.54 to 118.63 | measured on the schematic |
-| ff_1v71_hot | weight_sum | at least 512.5 | 516.088 LSB | ff_1v71_hot sample 2 | 2 values from 516.09 to 516.15 | met on the schematic |
-| ff_1v71_hot | topplate_share | at most 2 | 2.30982 % | ff_1v71_hot sample 2 | 2 values from 2.3066 to 2.3098, 2 outside | missed on the schematic |
-| ff_1v71_hot | held_offset | no limit | 216.45 uV | ff_1v71_hot sample 1 | 2 values from -98.975 to 216.45 | measured on the schematic |
-| ss_rc_low_hot | weight_sum | at least 512.5 | 514.961 LSB | ss_rc_low_hot sample 1 | 2 values from 514.96 to 514.99 | met on the schematic |
-| ss_rc_low_hot | topplate_share | at most 2 | 2.52525 % | ss_rc_low_hot sample 1 | 2 values from 2.5248 to 2.5253, 2 outside | missed on the schematic |
-| ss_rc_low_hot | held_offset | no limit | 195.305 uV | ss_rc_low_hot sample 1 | 2 values from -142.04 to 195.31 | measured on the schematic |
-| ff_rc_high_cold | weight_sum | at least 512.5 | 519.646 LSB | ff_rc_high_cold sample 1 | 2 values from 519.65 to 519.69 | met on the schematic |
-| ff_rc_high_cold | topplate_share | at most 2 | 1.61892 % | ff_rc_high_cold sample 2 | 2 values from 1.6186 to 1.6189 | met on the schematic |
-| ff_rc_high_cold | held_offset | no limit | 144.63 uV | ff_rc_high_cold sample 1 | 2 values from -46.26 to 144.63 | measured on the schematic |
-| ss_1v89_hot | weight_sum | at least 512.5 | 518.976 LSB | ss_1v89_hot sample 1 | 2 values from 518.98 to 518.99 | met on the schematic |
-| ss_1v89_hot | topplate_share | at most 2 | 1.77021 % | ss_1v89_hot sample 1 | 2 values from 1.7696 to 1.7702 | met on the schematic |
-| ss_1v89_hot | held_offset | no limit | 146.96 uV | ss_1v89_hot sample 1 | 2 values from -71.1 to 146.96 | measured on the schematic |
+| ss | weight_sum | at least 512.5 | 521.887 LSB | ss sample 1 | 2 values from 521.89 to 521.89 | met on the schematic |
+| ss | topplate_share | at most 2 | 1.20607 % | ss sample 1 | 2 values from 1.2052 to 1.2061 | met on the schematic |
+| ss | held_offset | no limit | 95.44 uV | ss sample 1 | 2 values from -20.22 to 95.44 | measured on the schematic |
+| ff_1v71_hot | weight_sum | at least 512.5 | 520.068 LSB | ff_1v71_hot sample 2 | 2 values from 520.07 to 520.11 | met on the schematic |
+| ff_1v71_hot | topplate_share | at most 2 | 1.52839 % | ff_1v71_hot sample 2 | 2 values from 1.5256 to 1.5284 | met on the schematic |
+| ff_1v71_hot | held_offset | no limit | 94.27 uV | ff_1v71_hot sample 1 | 2 values from -23.995 to 94.27 | measured on the schematic |
+| ss_rc_low_hot | weight_sum | at least 512.5 | 519.258 LSB | ss_rc_low_hot sample 1 | 2 values from 519.26 to 519.26 | met on the schematic |
+| ss_rc_low_hot | topplate_share | at most 2 | 1.65987 % | ss_rc_low_hot sample 1 | 2 values from 1.6583 to 1.6599 | met on the schematic |
+| ss_rc_low_hot | held_offset | no limit | 104.1 uV | ss_rc_low_hot sample 1 | 2 values from 6.16 to 104.1 | measured on the schematic |
+| ff_rc_high_cold | weight_sum | at least 512.5 | 522.492 LSB | ff_rc_high_cold sample 1 | 2 values from 522.49 to 522.51 | met on the schematic |
+| ff_rc_high_cold | topplate_share | at most 2 | 1.09523 % | ff_rc_high_cold sample 1 | 2 values from 1.0948 to 1.0952 | met on the schematic |
+| ff_rc_high_cold | held_offset | no limit | 88.185 uV | ff_rc_high_cold sample 1 | 2 values from 45.85 to 88.185 | measured on the schematic |
+| ss_1v89_hot | weight_sum | at least 512.5 | 521.978 LSB | ss_1v89_hot sample 1 | 2 values from 521.98 to 521.98 | met on the schematic |
+| ss_1v89_hot | topplate_share | at most 2 | 1.19563 % | ss_1v89_hot sample 1 | 2 values from 1.1943 to 1.1956 | met on the schematic |
+| ss_1v89_hot | held_offset | no limit | 89.14 uV | ss_1v89_hot sample 1 | 2 values from 38.93 to 89.14 | measured on the schematic |
 
 | crossing | run | weight_sum_lsb | topplate_share_pct | hold_gain | ct_p_ff | topplate_fixed_p_ff | held_offset_uv |
 |---|---|---|---|---|---|---|---|
-| ss | sample 1 | 519.08 | 1.7866 | 0.96984 | 1234 | 22.036 | 118.63 |
-| ss | sample 2 | 519.08 | 1.7868 | 0.96984 | 1233.5 | 22.027 | -130.54 |
-| ff_1v71_hot | sample 1 | 516.15 | 2.3066 | 0.96977 | 865.56 | 19.965 | 216.45 |
-| ff_1v71_hot | sample 2 | 516.09 | 2.3098 | 0.96989 | 865.14 | 19.983 | -98.975 |
-| ss_rc_low_hot | sample 1 | 514.96 | 2.5253 | 0.97036 | 867.21 | 21.899 | 195.31 |
-| ss_rc_low_hot | sample 2 | 514.99 | 2.5248 | 0.9703 | 866.8 | 21.885 | -142.04 |
-| ff_rc_high_cold | sample 1 | 519.65 | 1.6186 | 0.97009 | 1233 | 19.954 | 144.63 |
-| ff_rc_high_cold | sample 2 | 519.69 | 1.6189 | 0.97 | 1232.4 | 19.948 | -46.26 |
-| ss_1v89_hot | sample 1 | 518.98 | 1.7702 | 0.96999 | 1234 | 21.844 | 146.96 |
-| ss_1v89_hot | sample 2 | 518.99 | 1.7696 | 0.96997 | 1233.5 | 21.828 | -71.1 |
+| ss | sample 1 | 521.89 | 1.2061 | 0.96992 | 1311 | 15.787 | 95.44 |
+| ss | sample 2 | 521.89 | 1.2052 | 0.96992 | 1310.9 | 15.774 | -20.22 |
+| ff_1v71_hot | sample 1 | 520.11 | 1.5256 | 0.96989 | 943.87 | 14.395 | 94.27 |
+| ff_1v71_hot | sample 2 | 520.07 | 1.5284 | 0.96996 | 943.72 | 14.424 | -23.995 |
+| ss_rc_low_hot | sample 1 | 519.26 | 1.6599 | 0.97047 | 944.64 | 15.662 | 104.1 |
+| ss_rc_low_hot | sample 2 | 519.26 | 1.6583 | 0.97046 | 944.53 | 15.66 | 6.16 |
+| ff_rc_high_cold | sample 1 | 522.49 | 1.0952 | 0.96964 | 1311 | 14.347 | 88.185 |
+| ff_rc_high_cold | sample 2 | 522.51 | 1.0948 | 0.9696 | 1310.8 | 14.343 | 45.85 |
+| ss_1v89_hot | sample 1 | 521.98 | 1.1956 | 0.96982 | 1311.1 | 15.653 | 89.14 |
+| ss_1v89_hot | sample 2 | 521.98 | 1.1943 | 0.96982 | 1311 | 15.646 | 38.93 |
 
 ## sar_range_driver: range_tg
 
