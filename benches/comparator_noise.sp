@@ -47,7 +47,9 @@ xheldloadn heldoutn 0 0 vdd vdd heldnextn sky130_fd_sc_hd__buf_2
 * With the clock held high the only DC solution is the metastable latch with the pair in triode,
 * which is not where the decision is made. We hold the integrating nodes at mid-window and the
 * latch nodes at ground through inductors, which leave the pair's own noise referred to its input
-* unchanged. The hold level below is replaced by the measured mid-window value.
+* unchanged. The hold level below is replaced by the measured mid-window value. Through every
+* transient the inductors are made 1 pH, because at 1 H the held latch regenerates against them
+* and stops the run.
 vhold hold 0 0.3
 lholdp xheld.intp hold 1
 lholdn xheld.intn hold 1
@@ -79,9 +81,13 @@ xresetloadn resetoutn 0 0 vdd vdd resetnextn sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
+set holders = ( lholdp lholdn llatchp llatchn lcapholdp lcapholdn lcaplatchp lcaplatchn )
+foreach holder $holders
+  alter $holder = 1e-12
+end
 
 * integration window at zero input
-tran 5p 15n
+tran 5p 30n
 let half = v(vdd)[0] / 2
 let released = v(vdd)[0] / 10
 meas tran start when v(xclocked.clkb) = $&half fall=1
@@ -95,6 +101,9 @@ let window_ns = window * 1e9
 let temperature = v(absolute)[0]
 set temperature = "$&temperature"
 alter vhold dc = $&midwindow
+foreach holder $holders
+  alter $holder = 1
+end
 alter @vshape[pulse] = [ 0 1 $&reset_off 10p 10p 80p 250n ]
 echo "window_ns = $&window_ns"
 
@@ -117,6 +126,9 @@ alter iintegratingtest ac = 1
 ac lin 1 100meg 100meg
 let integrating_cap = imag(1 / (v(xcap.intp) - v(xcap.intn))) / (2 * pi * frequency)
 set integratingcap = "$&integrating_cap"
+foreach holder $holders
+  alter $holder = 1e-12
+end
 
 * input-referred factors
 * Each test charge is set to leave 10 mV across its node pair. It is applied in both directions,
@@ -146,7 +158,7 @@ foreach case 1 2 3 4
     set trialtext = "$&trial"
     alter vsourcep dc = $&positive
     alter vsourcen dc = $&negative
-    tran 20p 40n 0 0.2n
+    tran 20p 50n 0 0.2n
     let middle = v(vddc)[0] / 2
     let decided = v(outp)[length(time) - 1]
     if decided > middle
