@@ -8,8 +8,9 @@ xclkp clkb clkc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xclkn clkb clkc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * tail
-* about 25 uA at tt, small gate to keep the clock energy down
-xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* about 12 uA at tt. The low current keeps the pair near weak inversion, where its gm/I and with
+* it the gain ahead of the latch are highest, at the cost of a slower decision.
+xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * input pair
 * lvt for headroom at vcm = 0.8 V, width kept small against the top-plate load and kickback
@@ -18,22 +19,25 @@ xinp intp inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=1.74 as=0.
 xinn intn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=1.74 as=0.87 pd=13.16 ps=6.58
 
 * integrating capacitors
-* 25 fF a side sets the integration window and with it the input noise
-xcip intp vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcin intn vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+* 30 fF a side sets the integration window and with it the pair's share of the noise
+xcip intp vss sky130_fd_pr__cap_mim_m3_1 w=3.75 l=3.75
+xcin intn vss sky130_fd_pr__cap_mim_m3_1 w=3.75 l=3.75
 
 * regenerative latch
 * The pfets are lvt so that they take over before the integrating nodes reach the tail, which
 * sits only about 0.65 V above the inputs at vcm = 0. With standard pfets the pair went into
-* triode first and the latch's own mismatch decided. Width is set by that mismatch.
-xlatp latp latn intp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlatn latn latp intn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* triode first and the latch's own mismatch decided.
+* At low vcm the pair gives a gain of only 2 to 4 before it enters triode, so the latch nodes'
+* kT/C dominates the noise there. Width brings capacitance and transconductance together and
+* lowers that term, while added capacitance alone did not. Drains are the inner diffusion.
+xlatp latp latn intp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xlatn latn latp intn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 * nfets only finish the regeneration
 xlanp latp latn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlann latn latp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reset to ground
-* minimum width clears 30 fF well inside the 125 ns reset phase
+* minimum width clears 40 fF well inside the 125 ns reset phase
 xrip intp clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrin intn clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrlp latp clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
