@@ -27,7 +27,7 @@ xcin intn vss sky130_fd_pr__cap_mim_m3_1 w=3.75 l=3.75
 * The pfets are lvt so that they take over before the integrating nodes reach the tail, which
 * sits only about 0.65 V above the inputs at vcm = 0. With standard pfets the pair went into
 * triode first and the latch's own mismatch decided.
-* At low vcm the pair gives a gain of only 2 to 4 before it enters triode, so the latch nodes'
+* At vcm = 0 the pair gives a gain of only 2 to 5 before it enters triode, so the latch nodes'
 * kT/C dominates the noise there. Width brings capacitance and transconductance together and
 * lowers that term, while added capacitance alone did not. Drains are the inner diffusion.
 xlatp latp latn intp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
