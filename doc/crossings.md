@@ -138,54 +138,54 @@ No row of signoff/sar_adc.toml holds a figure of this testbench, so its figures 
 
 | crossing | command | run time | result |
 |---|---|---|---|
-| ss | `signoff sim crossings/sar_adc_crossings.toml comparator --corner ss --samples 0 -j 2 --out build/crossings/sar_comparator/ss` | 9 s | ran |
-| ff_1v71_hot | `signoff sim crossings/sar_adc_crossings.toml comparator --corner ff_1v71_hot --samples 0 -j 2 --out build/crossings/sar_comparator/ff_1v71_hot` | 8 s | ran |
-| ss_rc_low_hot | `signoff sim crossings/sar_adc_crossings.toml comparator --corner ss_rc_low_hot --samples 0 -j 2 --out build/crossings/sar_comparator/ss_rc_low_hot` | 8 s | ran |
-| ff_rc_high_cold | `signoff sim crossings/sar_adc_crossings.toml comparator --corner ff_rc_high_cold --samples 0 -j 2 --out build/crossings/sar_comparator/ff_rc_high_cold` | 8 s | ran |
-| ss_1v89_hot | `signoff sim crossings/sar_adc_crossings.toml comparator --corner ss_1v89_hot --samples 0 -j 2 --out build/crossings/sar_comparator/ss_1v89_hot` | 8 s | ran |
+| ss | `signoff sim crossings/sar_adc_crossings.toml comparator --corner ss --samples 0 -j 2 --out build/crossings/sar_comparator/ss` | 11 s | ran |
+| ff_1v71_hot | `signoff sim crossings/sar_adc_crossings.toml comparator --corner ff_1v71_hot --samples 0 -j 2 --out build/crossings/sar_comparator/ff_1v71_hot` | 9 s | ran |
+| ss_rc_low_hot | `signoff sim crossings/sar_adc_crossings.toml comparator --corner ss_rc_low_hot --samples 0 -j 2 --out build/crossings/sar_comparator/ss_rc_low_hot` | 11 s | ran |
+| ff_rc_high_cold | `signoff sim crossings/sar_adc_crossings.toml comparator --corner ff_rc_high_cold --samples 0 -j 2 --out build/crossings/sar_comparator/ff_rc_high_cold` | 11 s | ran |
+| ss_1v89_hot | `signoff sim crossings/sar_adc_crossings.toml comparator --corner ss_1v89_hot --samples 0 -j 2 --out build/crossings/sar_comparator/ss_1v89_hot` | 11 s | ran |
 
 | crossing | row | limit | worst | where | spread | status |
 |---|---|---|---|---|---|---|
-| ss | comparator_decision | at most 25 | 8.12302 ns | ss vcm=0.8 | 6 values from 6.0831 to 8.123 | met on the schematic |
+| ss | comparator_decision | at most 25 | 18.2691 ns | ss vcm=0.8 | 6 values from 13.66 to 18.269 | met on the schematic |
 | ss | comparator_sign | at most 0 | 0 | ss vcm=0.0 | 6 values from 0 to 0 | met on the schematic |
-| ff_1v71_hot | comparator_decision | at most 25 | 3.69033 ns | ff_1v71_hot vcm=0.0 | 6 values from 3.2682 to 3.6903 | met on the schematic |
+| ff_1v71_hot | comparator_decision | at most 25 | 11.1558 ns | ff_1v71_hot vcm=0.8 | 6 values from 9.7137 to 11.156 | met on the schematic |
 | ff_1v71_hot | comparator_sign | at most 0 | 0 | ff_1v71_hot vcm=0.0 | 6 values from 0 to 0 | met on the schematic |
-| ss_rc_low_hot | comparator_decision | at most 25 | 5.45058 ns | ss_rc_low_hot vcm=0.8 | 6 values from 4.6273 to 5.4506 | met on the schematic |
+| ss_rc_low_hot | comparator_decision | at most 25 | 14.9962 ns | ss_rc_low_hot vcm=0.8 | 6 values from 11.76 to 14.996 | met on the schematic |
 | ss_rc_low_hot | comparator_sign | at most 0 | 0 | ss_rc_low_hot vcm=0.0 | 6 values from 0 to 0 | met on the schematic |
-| ff_rc_high_cold | comparator_decision | at most 25 | 3.44319 ns | ff_rc_high_cold vcm=0.8 | 6 values from 3.12 to 3.4432 | met on the schematic |
+| ff_rc_high_cold | comparator_decision | at most 25 | 8.93975 ns | ff_rc_high_cold vcm=0.8 | 6 values from 7.6455 to 8.9398 | met on the schematic |
 | ff_rc_high_cold | comparator_sign | at most 0 | 0 | ff_rc_high_cold vcm=0.0 | 6 values from 0 to 0 | met on the schematic |
-| ss_1v89_hot | comparator_decision | at most 25 | 4.92088 ns | ss_1v89_hot vcm=0.8 | 6 values from 4.3111 to 4.9209 | met on the schematic |
+| ss_1v89_hot | comparator_decision | at most 25 | 12.9664 ns | ss_1v89_hot vcm=0.8 | 6 values from 10.516 to 12.966 | met on the schematic |
 | ss_1v89_hot | comparator_sign | at most 0 | 0 | ss_1v89_hot vcm=0.0 | 6 values from 0 to 0 | met on the schematic |
 
 | crossing | run | decision_ns | wrong_decisions | kickback_mv |
 |---|---|---|---|---|
-| ss | vcm=0.0 | 6.3148 | 0 | 9.2652 |
-| ss | vcm=0.05 | 6.2213 | 0 | 8.8307 |
-| ss | vcm=0.15 | 6.0831 | 0 | 7.957 |
-| ss | vcm=0.45 | 6.1913 | 0 | 5.3203 |
-| ss | vcm=0.75 | 7.6433 | 0 | 2.7293 |
-| ss | vcm=0.8 | 8.123 | 0 | 2.3188 |
-| ff_1v71_hot | vcm=0.0 | 3.6903 | 0 | 16.089 |
-| ff_1v71_hot | vcm=0.05 | 3.622 | 0 | 15.55 |
-| ff_1v71_hot | vcm=0.15 | 3.5179 | 0 | 14.464 |
-| ff_1v71_hot | vcm=0.45 | 3.2682 | 0 | 11.175 |
-| ff_1v71_hot | vcm=0.75 | 3.4461 | 0 | 7.8637 |
-| ff_1v71_hot | vcm=0.8 | 3.5244 | 0 | 7.3147 |
-| ss_rc_low_hot | vcm=0.0 | 5.0104 | 0 | 12.728 |
-| ss_rc_low_hot | vcm=0.05 | 4.9599 | 0 | 12.235 |
-| ss_rc_low_hot | vcm=0.15 | 4.812 | 0 | 11.241 |
-| ss_rc_low_hot | vcm=0.45 | 4.6273 | 0 | 8.2203 |
-| ss_rc_low_hot | vcm=0.75 | 5.2427 | 0 | 5.1949 |
-| ss_rc_low_hot | vcm=0.8 | 5.4506 | 0 | 4.6997 |
-| ff_rc_high_cold | vcm=0.0 | 3.3582 | 0 | 14.162 |
-| ff_rc_high_cold | vcm=0.05 | 3.2955 | 0 | 13.67 |
-| ff_rc_high_cold | vcm=0.15 | 3.2147 | 0 | 12.685 |
-| ff_rc_high_cold | vcm=0.45 | 3.12 | 0 | 9.7291 |
-| ff_rc_high_cold | vcm=0.75 | 3.3782 | 0 | 6.7901 |
-| ff_rc_high_cold | vcm=0.8 | 3.4432 | 0 | 6.3047 |
-| ss_1v89_hot | vcm=0.0 | 4.5384 | 0 | 13.174 |
-| ss_1v89_hot | vcm=0.05 | 4.4722 | 0 | 12.711 |
-| ss_1v89_hot | vcm=0.15 | 4.3873 | 0 | 11.785 |
-| ss_1v89_hot | vcm=0.45 | 4.3111 | 0 | 9.0085 |
-| ss_1v89_hot | vcm=0.75 | 4.7774 | 0 | 6.2534 |
-| ss_1v89_hot | vcm=0.8 | 4.9209 | 0 | 5.7998 |
+| ss | vcm=0.0 | 13.817 | 0 | 6.7526 |
+| ss | vcm=0.05 | 13.734 | 0 | 6.4572 |
+| ss | vcm=0.15 | 13.66 | 0 | 5.8541 |
+| ss | vcm=0.45 | 14.504 | 0 | 3.9515 |
+| ss | vcm=0.75 | 17.292 | 0 | 1.9987 |
+| ss | vcm=0.8 | 18.269 | 0 | 1.6844 |
+| ff_1v71_hot | vcm=0.0 | 10.152 | 0 | 10.593 |
+| ff_1v71_hot | vcm=0.05 | 10.052 | 0 | 10.259 |
+| ff_1v71_hot | vcm=0.15 | 9.8724 | 0 | 9.5735 |
+| ff_1v71_hot | vcm=0.45 | 9.7137 | 0 | 7.3999 |
+| ff_1v71_hot | vcm=0.75 | 10.899 | 0 | 5.0466 |
+| ff_1v71_hot | vcm=0.8 | 11.156 | 0 | 4.6467 |
+| ss_rc_low_hot | vcm=0.0 | 12.049 | 0 | 8.1692 |
+| ss_rc_low_hot | vcm=0.05 | 11.852 | 0 | 7.8807 |
+| ss_rc_low_hot | vcm=0.15 | 11.76 | 0 | 7.2871 |
+| ss_rc_low_hot | vcm=0.45 | 12.02 | 0 | 5.3876 |
+| ss_rc_low_hot | vcm=0.75 | 14.355 | 0 | 3.3624 |
+| ss_rc_low_hot | vcm=0.8 | 14.996 | 0 | 3.0247 |
+| ff_rc_high_cold | vcm=0.0 | 7.8418 | 0 | 11.127 |
+| ff_rc_high_cold | vcm=0.05 | 7.7924 | 0 | 10.762 |
+| ff_rc_high_cold | vcm=0.15 | 7.6455 | 0 | 10.027 |
+| ff_rc_high_cold | vcm=0.45 | 7.8207 | 0 | 7.7615 |
+| ff_rc_high_cold | vcm=0.75 | 8.7202 | 0 | 5.4322 |
+| ff_rc_high_cold | vcm=0.8 | 8.9398 | 0 | 5.0417 |
+| ss_1v89_hot | vcm=0.0 | 10.747 | 0 | 9.836 |
+| ss_1v89_hot | vcm=0.05 | 10.655 | 0 | 9.5076 |
+| ss_1v89_hot | vcm=0.15 | 10.516 | 0 | 8.8447 |
+| ss_1v89_hot | vcm=0.45 | 10.813 | 0 | 6.8039 |
+| ss_1v89_hot | vcm=0.75 | 12.517 | 0 | 4.7095 |
+| ss_1v89_hot | vcm=0.8 | 12.966 | 0 | 4.3597 |
