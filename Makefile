@@ -54,7 +54,7 @@ test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # main job: the eight DC levels through the whole converter at tt
-convert: rtl
+convert: rtl layout
 	signoff sim signoff/sar_adc.toml converter --corner tt
 
 signoff: all

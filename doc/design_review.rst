@@ -99,8 +99,8 @@ the finding, or the part that will bring it.
      - fails a row unseen (as stated); measured here as within budget
      - benches/topplate_charge.sp sweeps one top plate from 0 to 1.5 V in hold with the switch and
        comparator attached, and measure/topplate.py turns the nonlinear part of its charge into
-       the error at -1 dBFS with both plates ending at 0.02 V. At ff and 85 C it is 0.051 mV rms
-       (-85.3 dBc third harmonic), against the 0.18 mV distortion budget. The stated case
+       the error at -1 dBFS with both plates ending at 0.02 V. With the 5 um switch on the extracted
+       array it is 0.031 mV rms at worst (ff, 85 C), against the 0.18 mV distortion budget. The stated case
        assumed 4 fF vanishing above 1.1 V, which this switch and comparator do not show.
      - Row topplate_distortion on the topplate_charge bench, every corner at -20 and 85 C. The
        switch bench does not yet step the array to the last
@@ -120,6 +120,42 @@ the finding, or the part that will bring it.
      - No order check between W6 and W5; each keeps its own band. A solver test with W5 just
        above W6 must be accepted.
      - Comes with the solver (pending).
+   * - R3-1
+     - sky130_fd_pr__cap_mim_m3_1's first terminal is the capm top plate, but sar_cdac put it on
+       the drivers and the met3 plate on the sampling node and the bridge node. Drawn as the
+       schematic said, every met3 plate (about 0.65 fF a unit) would have landed on the top plate,
+       about 8% of CT against the 2% that the range allows. Drawn the right way, LVS would fail.
+     - fails the specification once drawn
+     - c0 is on top_p and top_n for the MSB units and the bridge, and on mid_p and mid_n for the LSB
+       units and the terminating unit. The met3 plates are on the bottom-plate nets, and the bridge's
+       on mid. The boost capacitor has capm on the gate side. The reset weights were rebuilt, and
+       since the array is drawn its wire-load estimates have given way to the extraction.
+     - lvs of the drawn array in signoff/sar_cdac.toml, with the planted fault
+       cdac_centroid_slip. Row topplate_share (at most 2% of CT) at every corner over three
+       mismatch samples, on the extracted array.
+   * - R3-2
+     - The comparator noise estimate stopped at the integrating nodes. The pre-gain at vcm 0 was
+       only about 2.7 at tt and 1.6 at ff, so the latch's own kT/C added about 0.37 mV at tt and
+       0.7 mV at ff, and the row could read met while the converter missed it.
+     - fails a row unseen
+     - The estimate adds the kT/C of the latch and integrating nodes, each referred to the input by a
+       factor that the bench measures at its own vcm with a known charge pulse. With the earlier
+       sizes the total was 0.79 mV at ff and vcm 0. Half the tail current, 16 um lvt latch pfets and
+       30 fF integrating capacitors bring it to 0.47 mV there, inside the 0.5 mV row. The 0.25 mV
+       budget of the fine decisions is met at ss and missed at tt (0.28 mV) and ff (0.47 mV).
+     - Row comparator_noise at every corner and vcm 0 to 0.8 V, printing noise_pair_mv,
+       noise_latch_mv, noise_integrating_mv and their factors. The model takes the total at each
+       decision's common mode (pending with the model).
+   * - R3-3
+     - The weights summed to 517.9 LSB at tt and about 515.5 at ff, and every fF of non-scaling
+       top-plate capacitance costs about 0.6 LSB at ff. No row saw the sum outside tt, and a drawn
+       trunk, shields or met4 plates could have taken it below 512.
+     - fails the specification once drawn
+     - The top-plate met4 stays inside the met3 plates and the trunk is short, so the extracted top
+       plate has 2.87 fF to ground a side. The sampling switch and its dummy went from 8 um to 5 um,
+       which took about 4 fF off each top plate.
+     - Rows weight_sum (at least 512.5 LSB) and topplate_share (at most 2%) on the weights bench
+       at every corner over three mismatch samples, on the extracted array.
    * - R3-4
      - clkc was clk AND an enable that changes one clock-to-output after the falling edge. If the
        gate's clock input lags the flops' clock, clkc gives a runt pulse at 6.5 T, as smp falls,

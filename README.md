@@ -31,66 +31,81 @@ belong to the co-simulated logic, so no ideal element stands between two analog 
 
 ## Results
 
-Every figure below is from the schematic on transistors, with junction areas and estimated wire
-loads, made by `signoff sim signoff/sar_adc.toml BENCH --corner C` on this tree at the corner shown.
-The CDAC is not drawn yet, so no figure is from an extracted layout. Rows marked pending are listed
-with their reasons in `signoff/pending`.
+The figures below come from `signoff run signoff/sar_adc.toml -j 6` and
+`signoff run signoff/sar_cdac.toml -j 2` on this tree, the same runs that `.ci/run` makes. Every
+block is on transistors with junction areas. The CDAC is drawn (layout/sar_cdac.tcl), and every bench
+that holds the array simulates its capacitance-only extraction, so the column "netlist" says
+"extracted array" there. The other blocks are schematics with estimated wire loads. signoff's own
+table labels every row of sar_adc.toml "schematic", which is listed in `signoff/pending`. Rows marked
+pending are listed there with their reasons.
 
-| row | limit | result | corner, bench |
-|---|---|---|---|
-| levels_tt, eight DC levels with the reset weights | at most 4 LSB | 0.90 LSB | tt, converter |
-| levels, the same at every corner | at most 4 LSB | 1.76 LSB worst (0.90 tt, 1.76 ss, 0.39 ff) | tt, ss, ff, converter |
-| switch_sfdr, held value at the last decision | at least 70 dB | 96.97 dB (fifth harmonic) | ss at 85 C, switch |
-| comparator_decision, 0.5 mV, vcm 0 to 0.8 V | at most 25 ns | 8.12 ns worst, at vcm 0.8 V | ss, comparator |
-| comparator_noise, vcm 0 to 0.8 V, a .noise estimate | at most 0.5 mV | 0.375 mV worst (0.248 tt, 0.166 ss), at vcm 0 | tt, ss, ff, comparator_noise |
-| power, analog plus routed logic | at most 60 uW | pending: analog alone 2.53 uW (2.20 from vdd, 0.34 from vref) | tt, power |
-| model_sndr, model_inl, short-record rows | see the limits file | pending, the model and solver are not built | |
-| model_agreement, logic rows | see the limits file | pending, not built | |
+| row | limit | result | netlist | corner, bench |
+|---|---|---|---|---|
+| levels_tt, eight DC levels with the reset weights | at most 4 LSB | 0.90 LSB | extracted array | tt, converter |
+| levels, the same at every corner | at most 4 LSB | 1.34 LSB worst (0.90 tt, 0.90 ss, 1.34 ff) | extracted array | tt, ss, ff, converter |
+| switch_sfdr, held value at the last decision | at least 70 dB | 103.6 dB | extracted array | ss at 85 C, switch |
+| switch_sfdr_extracted (signoff/sar_cdac.toml) | at least 70 dB | 103.1 dB | extracted array | ss at 85 C, switch |
+| comparator_decision, 0.5 mV, vcm 0 to 0.8 V | at most 25 ns | 18.3 ns worst, at vcm 0.8 V | schematic | ss, comparator |
+| comparator_noise, vcm 0 to 0.8 V, a .noise and kT/C estimate | at most 0.5 mV | 0.471 mV worst (0.281 tt, 0.185 ss), at vcm 0 | schematic | tt, ss, ff, comparator_noise |
+| power, analog plus routed logic | at most 60 uW | pending: analog alone 4.17 uW (3.30 from vdd, 0.87 from vref) | extracted array | tt, power |
+| model_sndr, model_inl, short-record rows | see the limits file | pending, the model and solver are not built | | |
+| model_agreement, logic rows | see the limits file | pending, not built | | |
 
-The switch bench holds every bottom plate at vref until the read, so it covers sampling, leakage,
-feedthrough and kickback but not the walk of the top plates to ground. A separate bench
-(topplate_charge) measures one plate's charge curve in hold, and its post script turns the
-nonlinear part into the error left at -1 dBFS when both plates end at 0.02 V. The project's row
-topplate_distortion holds it to the 0.18 mV switch-distortion budget at each corner at -20 and
-85 C. The worst run so far is 0.051 mV rms (-85.3 dBc third harmonic) at ff and 85 C
-(`signoff sim signoff/sar_adc.toml topplate_charge --corner ff`).
+The project's own rows hold at every corner:
 
-The project's own rows hold at every corner. The first conversion after reset leaves dv low
-(first_conversion_flagged). In hold the bridge node stays between 0.337 and 1.512 V, and through
-the reset transient it stays at least 0.17 V below vdd (bridge_node_low, bridge_node_high,
-bridge_node_headroom). No comparator decision has the wrong sign (comparator_sign).
+| row | limit | result | netlist | corner, bench |
+|---|---|---|---|---|
+| weight_sum, worse side, 3 mismatch samples | at least 512.5 LSB | 520.03 LSB worst (ff) | extracted array | tt, ss, ff, weights |
+| topplate_share, fixed top-plate capacitance over CT, 3 samples | at most 2% | 1.51% worst (ff), 1.35% tt, 1.21% ss | extracted array | tt, ss, ff, weights |
+| comparator_offset_change, vcm 0 against 0.05 V, 3 samples | at most 1.46 mV | 1.08 mV worst (ff) | schematic | tt, ss, ff, comparator_offset |
+| reference_droop, vref error at a decision through the package | at most 0.1 LSB | 0.070 LSB worst (ss) | extracted array | tt, ss, ff, converter |
+| topplate_distortion, and the same over 3 samples | at most 0.18 mV | 0.031 mV worst (ff, 85 C) | extracted array | tt, ss, ff at -20 and 85 C, topplate_charge |
+| bridge_node_low, bridge_node_high in hold | -0.1 to 1.6 V | 0.359 to 1.507 V | extracted array | tt, ss, ff, converter |
+| bridge_node_headroom, below vdd through reset | at least 0 V | 0.168 V worst (ss) | extracted array | tt, ss, ff, converter |
+| first_conversion_flagged, comparator_sign | 0 | 0 | | converter, comparator |
 
-Codes at tt from the main job (`make convert`), with the reset weights:
+Stretch rows that only report: the comparator offset at 0.75 V is -1.9 to 10.4 mV over the nine
+draws and 15 mV at most at vcm 0, and the held offset of the switches and arrays is -25 to 95 uV.
+The drawn array is 149.2 by 72.9 um (0.0109 mm2, against a 0.03 mm2 budget). Its drc, lvs and pex
+pass, and the planted fault cdac_centroid_slip is caught by lvs (`SIGNOFF PASS` for sar_cdac).
+
+Codes of the converter bench at tt, with the reset weights (`make convert`, the main job):
 
 | level | differential input (V) | code | error (LSB) |
 |---|---|---|---|
-| 1 | -1.470 | 11 | 0.76 |
+| 1 | -1.470 | 10 | -0.24 |
 | 2 | -1.083 | 143 | 0.66 |
 | 3 | -0.612 | 304 | 0.90 |
 | 4 | -0.147 | 462 | 0.18 |
 | 5 | 0.038 | 525 | 0.03 |
-| 6 | 0.527 | 691 | -0.88 |
+| 6 | 0.527 | 692 | 0.12 |
 | 7 | 0.951 | 836 | -0.61 |
-| 8 | 1.470 | 1013 | -0.76 |
+| 8 | 1.470 | 1014 | 0.24 |
 
-The error is the code less 512 + vin/LSB with LSB = 2.93 mV, so it contains offset and gain error.
-The table's shape (about +0.8 LSB at the bottom, -0.8 at the top) is a gain about 0.15% low.
+The error is the code less 512 + vin/LSB with LSB = 2.93 mV and vin referred to the bench's
+reference, so it contains offset and gain error.
 
-Reset weights come from a tt simulation of the loaded array (`make weights`). CT is 1.04 pF a side
-with a 15.7 fF unit, and the weights sum to 517.9 LSB, so the output covers the full ±1.5 V range.
-The generated package rtl/sar_weights_pkg.sv and its record rtl/sar_weights_pkg.json are committed
-with their generator, scripts/gen_weights.py, and signoff rebuilds and compares the package.
+Reset weights come from a tt simulation of the loaded, extracted array (`make weights`). CT is
+1.12 pF a side with a 15.7 fF unit, the fixed part of the top plate is 1.34% of it, and the weights
+sum to 521.2 LSB, so the output covers the full ±1.5 V range. The generated package
+rtl/sar_weights_pkg.sv and its record rtl/sar_weights_pkg.json are committed with their generator,
+scripts/gen_weights.py, and signoff rebuilds and compares the package.
+
+Outside CI, `make crossings` runs each block's shortest bench at the crossings of process, supply,
+temperature and passives that the specification's ranges allow. Every row holds there
+(doc/crossings.md).
 
 ## Getting started
 
 The project needs these tools on the machine: ngspice 45 with d_cosim and Icarus support
-(ivlng), Icarus Verilog, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the project's sign-off
-command. A run of `signoff` is signed off only when its last line reads `SIGNOFF PASS`. Any other
+(ivlng), Icarus Verilog, Magic, the SKY130 PDK under `PDK_ROOT` (with the Verilog models of
+sky130_fd_sc_hd), and `signoff`, the project's sign-off command. A run of `signoff` is signed off only when its last line reads `SIGNOFF PASS`. Any other
 last line (OPEN, PARTIAL, FAIL or ERROR) is not a sign-off, and the open items stand in
 `signoff/pending`.
 
 Set up a fresh machine (as root, it also installs Debian's make) and run the main job, which
-converts the eight DC levels through the whole converter at tt and prints the codes:
+draws the array and converts the eight DC levels through the whole converter at tt on its
+extraction, and prints the codes:
 
 ```
 scripts/setup.sh && make convert
@@ -102,7 +117,8 @@ Pass the tests:
 make test
 ```
 
-`.ci/run` calls `make test` and then runs `signoff run signoff/sar_adc.toml` whole. While designing,
+`.ci/run` calls `make all` and `make test`, and then runs `signoff run` whole on
+signoff/sar_adc.toml and signoff/sar_cdac.toml side by side. While designing,
 run one bench at one corner, for example
 `signoff sim signoff/sar_adc.toml comparator --corner ss --at vcm=0.15`.
 
@@ -111,11 +127,13 @@ run one bench at one corner, for example
 | folder | contents |
 |---|---|
 | analog/ | one SPICE subcircuit a block, and the top level sar_adc.spice |
+| layout/ | the Magic script that draws sar_cdac, and the script of its picture |
 | rtl/ | synthesisable SystemVerilog, with the generated reset-weight package |
 | cosim/ | the d_cosim wrapper of the logic |
 | benches/ | ngspice testbenches that signoff runs |
 | measure/ | the post scripts that turn bench output into figures |
-| scripts/ | setup and the reset-weight generator |
-| signoff/ | the configuration, its locked limits and the pending list |
+| scripts/ | setup, the reset-weight generator and the crossings runner |
+| signoff/ | the configurations, their locked limits and the pending list |
+| crossings/ | the corner crossings, run outside CI, and their records |
 | tests/ | unit tests, RTL testbench, test cases and planted faults |
 | doc/ | datasheet notes, design review table and design failures |

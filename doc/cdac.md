@@ -18,26 +18,28 @@ the same rule, with capm on the gate side and met3 on the driven side.
 ## Unit size
 
 We chose the unit from the top-plate parasitic, not from kT/C. The range extension needs the
-parasitic that does not scale with the MIM to stay near 2% of CT, and in hold each top plate carries
+parasitic that does not scale with the MIM to stay under 2% of CT, and in hold each top plate carries
 these fixed loads at tt:
 
 | load on top_p | capacitance |
 |---|---|
-| sar_bootstrap (switch and dummy) | 11.9 fF |
-| sar_comparator input in reset | 3.4 fF |
-| top-plate trunk (estimate) | 5 fF |
-| total | 20.3 fF |
+| sar_bootstrap (5 um switch and dummy) | 8.7 fF |
+| sar_comparator input in reset | 3.0 to 3.4 fF |
+| top-plate trunk to ground, extracted | 2.9 fF |
+| total | about 15 fF |
 
-A 1.95 um unit (CT near 0.59 pF) puts this at 3.4% of CT. In a run with that unit the weights summed to
-510.7 LSB, so the top codes were lost and the reset-weight generator refused them. With 2.65 um the unit is 15.7 fF at tt,
-CT is 1.04 pF a side and the fixed part is 1.96%. kT/C then comes to about 0.11 mV rms differential at ff
-and 85 C. If the switch load comes down to a few fF, the unit can shrink back toward 2 um.
+A 1.95 um unit (CT near 0.59 pF) put the fixed part, then 20 fF with an 8 um switch, at 3.4% of CT,
+and the weights summed to 510.7 LSB, so the top codes were lost. With 2.65 um the unit is 15.7 fF at
+tt and CT is 1.04 pF a side in the schematic (1.12 pF in the extraction, see Layout below). The 8 um
+switch still left 2.29% at ff, where cap low shrinks CT and the fixed part hardly moves, so the
+switch was narrowed to 5 um. The row topplate_share now reads 1.35% at tt and 1.51% at ff on the
+extracted array. kT/C comes to about 0.11 mV rms differential at ff and 85 C.
 
 | corner | Cu | note |
 |---|---|---|
 | tt | 15.7 fF | 2 fF/um2, 0.15 um growth |
 | ss (cap high) | 18.7 fF | |
-| ff (cap low) | 13.0 fF | the fixed parasitic is then about 2.3% of CT |
+| ff (cap low) | 13.0 fF | the share of the fixed part is largest here |
 
 ## Wire-load estimates
 
@@ -124,11 +126,12 @@ The table compares the extracted capacitances with the estimates. They come from
 | top_p | 5 fF | 2.87 fF | 2.88 fF to mid_p, 81.4 fF to its own bottom plates |
 | mid_p | 4.3 fF | 8.82 fF | 2.88 fF to top_p, 1.18 fF to vdum, 96.2 fF to bottom plates |
 
-With the switch and comparator the fixed top-plate part comes to about 18.2 fF, against the 20.3 fF in
-the Unit size table. Magic counts the met4 contact over each capm as met4-to-met3 capacitance, 0.84 fF for a
+With the 5 um switch and the comparator the fixed top-plate part comes to about 15 fF (18.2 fF with the
+8 um switch, against 20.3 fF estimated then). Magic counts the met4 contact over each capm as met4-to-met3 capacitance, 0.84 fF for a
 lone unit and about 1.25 fF a unit in the array, where the strips add to it. It appears on every unit and
 links its own two plates, so it scales the array (CT grows by about 8%) and adds nothing to the fixed
-part. It also accounts for most of the coupling between top_p and mid_p (2.5 fF from the two bridge units)
+part. We have not checked it against another extractor. If it is not real, CT is 8% smaller and the
+share of the fixed part is about 8% larger, 1.63% instead of 1.51% at ff, still under 2%. It also accounts for most of the coupling between top_p and mid_p (2.5 fF from the two bridge units)
 and for the 1.18 fF between mid_p and vdum (the terminating unit). The bridge node gets 8.8 fF to vss,
 twice the estimate, mostly from the bridge's met3 plates, its wiring and the LSB units next to the ring.
 The 4.5 fF above the estimate adds to CPL and moves the LSB weights by about 0.4%.
@@ -207,20 +210,22 @@ largest. The topplate_charge testbench shows how little the total moves with the
 it reads 1039.0 fF at 0.02 V and 1037.2 fF at 1.42 V (`signoff sim signoff/sar_adc.toml topplate_charge
 --corner tt`), against 1038.2 fF here from `make weights`.
 
-Both rows run at every corner over three mismatch samples. These are the figures of
-`signoff sim signoff/sar_adc.toml weights topplate_charge --corner tt,ss,ff --samples 3 -j 2`:
+Both rows run at every corner over three mismatch samples, on the extracted array. These are the
+figures of `signoff run signoff/sar_adc.toml -j 6`:
 
-| corner | weight sum, worse side | fixed share of CT | CT | fixed part | g | held offset |
-|---|---|---|---|---|---|---|
-| tt | 517.88 to 517.91 LSB | 2.011 to 2.012% | 1038 fF | 20.9 fF | 0.96962 to 0.96968 | -72 to 152 uV |
-| ss | 519.08 to 519.10 LSB | 1.786 to 1.787% | 1234 fF | 22.0 fF | 0.96980 to 0.96984 | -131 to 119 uV |
-| ff | 515.84 to 515.95 LSB | 2.291 to 2.292% | 865 fF | 19.8 fF | 0.97025 to 0.97046 | -85 to 236 uV |
+| corner | weight sum, worse side | fixed share of CT | held offset |
+|---|---|---|---|
+| tt | 521.18 to 521.20 LSB | 1.345 to 1.346% | -24 to 92 uV |
+| ss | 521.89 to 521.91 LSB | 1.205 to 1.206% | -25 to 95 uV |
+| ff | 520.03 to 520.07 LSB | 1.510 to 1.511% | -19 to 91 uV |
 
-The sum moves by less than 0.15 LSB over the samples, because a mismatch draw moves each capacitor and CT
-together. The share misses its 2% at tt and ff. The fixed part changes far less than the MIM over the
-corners, so the share follows CT, which is 17% smaller at ff (cap low) than at tt. The held offset shows how
-well the two sides match (switch pairs, range drivers and arrays), and it stays below 0.1 LSB. The
-specification sets no limit on offset, so the row held_offset only reports it.
+The sum moves by less than 0.05 LSB over the samples, because a mismatch draw moves each capacitor
+and CT together. The fixed part changes far less than the MIM over the corners, so the share follows
+CT, which is 17% smaller at ff (cap low) than at tt. The held offset shows how well the two sides
+match (switch pairs, range drivers and arrays), and it stays below 0.05 LSB. The specification sets
+no limit on offset, so the row held_offset only reports it. Before the switch was narrowed and the
+array drawn, the same rows read 515.84 LSB and 2.29% at ff on the schematic, and the share missed
+its 2% at tt and ff.
 
 ### Reset-weight package
 
@@ -237,53 +242,54 @@ make weights
 python3 scripts/gen_weights.py --out rtl/sar_weights_pkg.sv --cdac build/extracted/sar_cdac.spice
 ```
 
-The second form loads another netlist of the array in place of analog/sar_cdac.spice, for example the one
-that `signoff extract signoff/sar_cdac.toml sar_cdac` writes once the array is drawn.
-
-At tt the run gives these values:
+The Makefile uses the second form, with the extraction that `make extract` writes through
+`signoff extract signoff/sar_cdac.toml sar_cdac`. At tt the run gives these values:
 
 | capacitor | step | weight | value |
 |---|---|---|---|
-| C10 | 725.18 mV | W11 | 255.281 |
-| C9 | 362.67 mV | W10 | 127.672 |
-| C8 | 181.23 mV | W9 | 63.797 |
-| C7 | 90.576 mV | W8 | 31.891 |
-| C6 | 45.275 mV | W7 | 15.938 |
-| C5 | 22.633 mV | W6 | 7.969 |
-| C4 | 22.177 mV | W5 | 7.812 |
-| C3 | 11.088 mV | W4 | 3.906 |
-| C2 | 5.5431 mV | W3 | 1.953 |
-| C1 | 2.7710 mV | W2 | 0.969 |
-| C0 | 1.3850 mV | W1 | 0.484 |
-| | | W0 | 0.250 |
+| C10 | 728.56 mV | W11 | 256.430 |
+| C9 | 364.22 mV | W10 | 128.194 |
+| C8 | 182.46 mV | W9 | 64.219 |
+| C7 | 90.954 mV | W8 | 32.013 |
+| C6 | 45.593 mV | W7 | 16.047 |
+| C5 | 22.964 mV | W6 | 8.082 |
+| C4 | 23.393 mV | W5 | 8.234 |
+| C3 | 11.631 mV | W4 | 4.094 |
+| C2 | 5.9330 mV | W3 | 2.088 |
+| C1 | 2.9714 mV | W2 | 1.046 |
+| C0 | 1.3762 mV | W1 | 0.484 |
+| | | W0 | 0.242 |
 
-g is 0.9696 (1 - Ce/CT would give 0.9698), CT is 1.038 pF, the fixed part is 2.01% of it and the weights
-sum to 517.9.
+g is 0.9698, CT is 1.116 pF, the fixed part is 1.34% of it and the weights sum to 521.2. W5 is above
+W6 here because the extracted couplings from the LSB bottom plates to top_p and from mid to top_p
+raise the LSB weights by about 3%. The generator checks the order only from W11 to W7.
 
 ## Testbenches
 
+These figures are from `signoff sim signoff/sar_adc.toml cdac_settle cdac_hold range_tg --corner
+tt,ss,ff -j 8`, on the extracted array with the 5 um switch. No row uses these benches, so CI does not
+run them.
+
 | bench | figure | tt | ss | ff |
 |---|---|---|---|---|
-| cdac_settle | settle_mv, C10 error 125 ns after its driver input switches | 0.00003 | 0.0001 | 0.0002 |
-| cdac_settle | step_mv, C10 step | 725.7 | 727.4 | 723.7 |
-| cdac_settle | mid_min_v, lowest bridge node with every capacitor switched on one side | -0.033 | -0.027 | -0.037 |
-| cdac_settle | mid_end_v, bridge node once that last step has settled | 0.032 | 0.030 | 0.034 |
+| cdac_settle | settle_mv, C10 error 125 ns after its driver input switches | 0.00004 | 0.00004 | 0.0001 |
+| cdac_settle | step_mv, C10 step | 728.7 | 730.0 | 727.3 |
+| cdac_settle | mid_min_v, lowest bridge node with every capacitor switched on one side | -0.008 | -0.006 | -0.008 |
+| cdac_settle | mid_end_v, bridge node once that last step has settled | 0.036 | 0.034 | 0.039 |
 | cdac_settle | mid_max_v, highest bridge node | 1.502 | 1.502 | 1.503 |
-| cdac_settle | ce_return_ns, C6 bottom plate within 10 mV of vref after smp falls | 14.6 | 20.6 | 11.4 |
-| cdac_settle | droop_mv_per_us, held difference at +full scale | -0.002 | -0.001 | -0.074 |
+| cdac_settle | ce_return_ns, C6 bottom plate within 10 mV of vref after smp falls | 19.9 | 28.1 | 15.1 |
+| cdac_settle | droop_mv_per_us, held difference at +full scale | -0.002 | -0.001 | -0.027 |
 | range_tg | distortion_dbc, worst harmonic of the input gate into 2 Cu at 97.7 kHz | -90.1 | -85.1 | -95.7 |
 
-range_tg at ss and 85 C gives -86.0 dBc, and at ff with 1.71 V it gives -92.4 dBc. At those two crossings
-cdac_settle reads a C10 error below 0.0001 mV, a C6 return of 24 ns (ss, 85 C) and 17 ns (ff, 1.71 V), and
-a bridge node between -0.033 V and 1.503 V. cdac_hold samples eight DC levels from -1.3 V to +1.3 V through
-the switches and range drivers and fits a line to the held difference at 7 T:
+cdac_hold samples eight DC levels from -1.3 V to +1.3 V through the switches and range drivers and
+fits a line to the held difference at 7 T:
 
 | corner | bend_mv (largest departure from the line) | gain_large (slope of the line) | gain_small (slope at ±0.05 V) |
 |---|---|---|---|
-| tt | 0.102 | 0.97015 | 0.96987 |
-| ss | 0.095 | 0.96983 | 0.97009 |
-| ff | 0.278 | 0.97133 | 0.97069 |
+| tt | 0.078 | 0.97008 | 0.96988 |
+| ss | 0.062 | 0.96980 | 0.97003 |
+| ff | 0.219 | 0.97091 | 0.97024 |
 
-The bridge node dips about 30 mV below ground for about 1 ns when C0 switches, because the edge couples
+On the schematic the bridge node dipped about 30 mV below ground for about 1 ns when C0 switched, and on the extracted array it dips about 8 mV, because the edge couples
 through the LSB bottom plates that are already at 0 before their drivers pull them back. No junction
 conducts at that level, and the node settles at 0.03 V.
