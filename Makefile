@@ -10,15 +10,26 @@ KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 KIT_MODELS := $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 CIRCUITS := $(wildcard analog/*.spice)
 
-.PHONY: all rtl weights layout extract png test convert signoff crossings clean
+.PHONY: all rtl model weights layout extract png test convert signoff crossings clean
 
-all: rtl layout weights
+all: rtl model layout weights
 
 rtl: build/rtl/sar_cosim.vvp
 
 build/rtl/sar_cosim.vvp: $(RTL) cosim/sar_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o $@ $(KIT_MODELS) $^
+
+# the real-number model with the RTL in the loop, for the model bench
+MODEL_SOURCES := model/sar_analog_model.sv model/sar_model_tb.sv
+
+model: build/model/sar_model
+
+build/model/sar_model: $(RTL) $(MODEL_SOURCES)
+	mkdir -p $(dir $@)
+	verilator --binary --timing -DFUNCTIONAL -DUNIT_DELAY= -Wno-fatal -Wno-lint -Wno-style \
+		--top-module sar_model_tb --Mdir build/model/obj -o ../sar_model $(KIT_MODELS) $^ > build/model/verilator.log
+	test -x $@
 
 # reset weights from a tt simulation of the loaded array; signoff compares them with rtl/
 weights: build/weights/sar_weights_pkg.sv

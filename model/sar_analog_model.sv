@@ -44,8 +44,13 @@ module sar_analog_model (
   real held [2];
   real sampled [2];
   real top [2];
-  real last_common, last_noise, last_offset;
+  real last_common, last_noise, last_offset, last_sigma;
   int  decision;
+
+  // noise used at each decision, for the bench's printout
+  real sigma_sum [12];
+  real common_sum [12];
+  int  sigma_count [12];
 
   // seeded Gaussian (xorshift64 and Box-Muller), the same in every simulator
   function automatic real uniform();
@@ -177,6 +182,11 @@ module sar_analog_model (
     word = '0;
     word_done = 1'b0;
     decision = 0;
+    for (int index = 0; index < 12; index++) begin
+      sigma_sum[index] = 0.0;
+      common_sum[index] = 0.0;
+      sigma_count[index] = 0;
+    end
   end
 
   // sampling
@@ -200,11 +210,15 @@ module sar_analog_model (
     top[N] = plate(N, drive_n);
     last_common = (top[P] + top[N]) / 2.0;
     last_offset = offset_at_common(last_common);
-    last_noise = noise_on != 0 ? noise_at_common(last_common) * gaussian() : 0.0;
+    last_sigma = noise_on != 0 ? noise_at_common(last_common) : 0.0;
+    last_noise = last_sigma * gaussian();
     comp_p = (top[P] - top[N] - last_offset + last_noise) > 0.0;
     comp_n = !comp_p;
     if (decision < 12) begin
       word[11 - decision] = comp_p;
+      sigma_sum[decision] = sigma_sum[decision] + last_sigma;
+      common_sum[decision] = common_sum[decision] + last_common;
+      sigma_count[decision] = sigma_count[decision] + 1;
       decision = decision + 1;
       word_done = (decision == 12);
     end

@@ -1,0 +1,121 @@
+"""Agreement bench: the converter on transistors, loaded through the test mode with the weights
+that calibration gives at this corner, against the model's codes at the same levels."""
+
+import os
+import sys
+
+import numpy as np
+
+from measure.converter import conversions
+from measure.waveform import MeasureError, read_wrdata, report
+from model import blocks
+from model.bench import (BenchError, CALIBRATION_FREQUENCY, CALIBRATION_LEVEL, CALIBRATION_PHASES, VCM,
+                         calibrate, convert_lines, run_model, sine, split_records)
+
+# the converter testbench's levels, and where the testbench converts them
+LEVELS = (-1.470, -1.083, -0.612, -0.147, 0.038, 0.527, 0.951, 1.470)
+FIRST_LEVEL_CONVERSION = 11
+
+LOAD_START_US = 2.25
+BIT_US = 0.25
+EDGE_US = 0.001
+LOAD_BITS = 192
+
+SIGNALS = ["v(ip_src)", "v(in_src)", "v(vref_src)", "v(vdd)", "v(dv)", "v(xadc.smp)"] + \
+          [f"v(dout{bit})" for bit in range(9, -1, -1)]
+
+
+def load_sources(word):
+    """tm1 and sdi for the load: each bit from one rising clock edge to the next, W11 first."""
+    if len(word) != LOAD_BITS or set(word) - {"0", "1"}:
+        raise BenchError(f"a load word is {LOAD_BITS} characters of 0 and 1")
+    end = LOAD_START_US + LOAD_BITS * BIT_US
+    points = ["0 0"]
+    level = "0"
+    for index, bit in enumerate(word):
+        start = LOAD_START_US + index * BIT_US
+        if bit != level:
+            points.append(f"{start - EDGE_US:.3f}u {'{vdd}' if level == '1' else 0}")
+            points.append(f"{start:.3f}u {'{vdd}' if bit == '1' else 0}")
+            level = bit
+    if level == "1":
+        points += [f"{end - EDGE_US:.3f}u {{vdd}}", f"{end:.3f}u 0"]
+    lines = [f"vtm1_src tm1_src 0 pwl(0 0 {LOAD_START_US - EDGE_US:.3f}u 0 {LOAD_START_US:.3f}u {{vdd}} "
+             f"{end - EDGE_US:.3f}u {{vdd}} {end:.3f}u 0)"]
+    text = "vsdi_src sdi_src 0 pwl(" + " ".join(points) + ")"
+    lines.append(text)
+    return "\n".join(lines) + "\n"
+
+
+def transistor_codes(folder):
+    columns = read_wrdata(os.path.join(folder, "agreement.txt"), SIGNALS)
+    found = conversions(columns)
+    wanted = FIRST_LEVEL_CONVERSION + len(LEVELS)
+    if len(found) != wanted:
+        raise BenchError(f"{len(found)} conversions on transistors, expected {wanted}")
+    codes = [item["code"] for item in found[FIRST_LEVEL_CONVERSION:]]
+    if any(code is None for code in codes):
+        raise BenchError("a level's conversion published no code")
+    return codes
+
+
+def compare(measured, modelled):
+    """Codes on transistors and in the model at each level, and the largest difference."""
+    if len(measured) != len(LEVELS) or len(modelled) != len(LEVELS):
+        raise BenchError(f"expected {len(LEVELS)} codes from each side")
+    figures = {}
+    differences = []
+    for number, (level, transistor, model_code) in enumerate(zip(LEVELS, measured, modelled), start=1):
+        difference = int(transistor) - int(model_code)
+        differences.append(difference)
+        figures[f"level_{number}_v"] = level
+        figures[f"code_{number}"] = int(transistor)
+        figures[f"model_code_{number}"] = int(model_code)
+        figures[f"diff_{number}_lsb"] = difference
+    figures["max_diff_lsb"] = max(abs(value) for value in differences)
+    return figures
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    header_path = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not (folder and header_path and netlist):
+        raise BenchError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    with open(header_path) as handle:
+        header = handle.read()
+    vref = float(os.environ.get("SIGNOFF_VREF", "1.5"))
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+
+    # The transient on transistors is noiseless, so the model runs without noise here, and the
+    # comparator's noise benches are not needed.
+    parameters = blocks.run_all(folder, header, netlist, vref, noise=False)
+    text = blocks.parameter_lines(parameters, vref, temperature, 1, noise=False)
+
+    # calibration on the model at this corner
+    length, phase = 4096, CALIBRATION_PHASES[0]
+    lines = run_model(folder, "raw", text, convert_lines(*sine(length, CALIBRATION_FREQUENCY,
+                                                                 CALIBRATION_LEVEL, phase)))
+    records, _ = split_records(lines, (length,))
+    fit = calibrate(records[0][0])
+
+    # the same word into the transistors and into the model
+    where, _ = blocks.simulate("converter", "benches/agreement.sp", folder, header, netlist,
+                               files={"load.spice": load_sources(fit.load_word)})
+    measured = transistor_codes(where)
+    levels = np.array(LEVELS)
+    lines = run_model(folder, "levels", text, [f"load {fit.load_word}"] + convert_lines(VCM + levels / 2,
+                                                                                     VCM - levels / 2))
+    model_codes = list(split_records(lines, (len(LEVELS),))[0][0][1])
+
+    figures = compare(measured, model_codes)
+    report(figures)
+    print("weights loaded: " + " ".join(f"{weight:.4f}" for weight in fit.weights))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"agreement bench error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,196 @@
+"""Block simulations behind the model, run at the bench's corner and mismatch sample."""
+
+import os
+import re
+import subprocess
+
+import numpy as np
+
+from measure.topplate import sweep
+from measure.waveform import MeasureError, printed_values, read_wrdata
+from measure.weights import hold_gain, held_offset, parse_held, parse_topplate, side_steps, topplate_capacitance
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT_CELLS = os.path.join(PDK_ROOT, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
+SCHEMATIC_CELLS = ("sar_bootstrap", "sar_comparator", "sar_dac_driver", "sar_range_driver")
+COSIM = os.path.join(ROOT, "build", "rtl", "sar_cosim.vvp")
+
+COMMON_POINTS = (0.0, 0.05, 0.15, 0.45, 0.75, 0.8)
+# Each offset search also gives 0 and 0.05 V, so these runs cover every point.
+OFFSET_RUNS = (0.15, 0.45, 0.75, 0.8)
+CHARGE_ORDER = 6
+SWEEP_LOW = 0.0
+SWEEP_HIGH = 1.5
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
+
+class BlockError(MeasureError):
+    pass
+
+
+def compose(deck, header, netlist, netlist_cell="sar_cdac", vcm=None):
+    """A bench deck with the run's header, its cells from the run's netlist or analog/, and the kit's cells.
+
+    The run's netlist holds one cell, the drawn array as extracted, so the schematic blocks
+    are taken from analog/ as the deck benches take them. The top level is read in with its
+    co-simulated logic pointed at a link in the run folder.
+    """
+    lines = deck.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise BlockError("the deck has no title line")
+    if vcm is not None:
+        header, count = re.subn(r"(?im)^\.param\s+vcm\s*=\s*\S+\s*$", f".param vcm={vcm}", header)
+        if count != 1:
+            raise BlockError("the run's header must set vcm exactly once")
+    includes = [f".include {netlist}", f".include {KIT_CELLS}"]
+    includes += [f".include {os.path.join(ROOT, 'analog', cell + '.spice')}" for cell in SCHEMATIC_CELLS]
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"^\.include\s+analog/(\w+)\.spice\s*$", line)
+        if not match:
+            body.append(line)
+        elif match.group(1) == "sar_adc":
+            with open(os.path.join(ROOT, "analog", "sar_adc.spice")) as handle:
+                top = handle.read()
+            if "$ROOT/build/rtl/sar_cosim.vvp" not in top:
+                raise BlockError("sar_adc no longer names its co-simulated logic as expected")
+            includes.append(top.replace("$ROOT/build/rtl/sar_cosim.vvp", "./sar_cosim.vvp"))
+        elif match.group(1) != netlist_cell and match.group(1) not in SCHEMATIC_CELLS:
+            raise BlockError(f"the deck includes an unknown cell {match.group(1)}")
+    return "\n".join([lines[0], header.rstrip()] + includes + body) + "\n"
+
+
+def simulate(name, deck_path, folder, header, netlist, vcm=None, files=None):
+    """Run one deck in its own folder, with any files it reads, and return its output."""
+    with open(os.path.join(ROOT, deck_path)) as handle:
+        text = compose(handle.read(), header, netlist, vcm=vcm)
+    where = os.path.join(folder, name)
+    os.makedirs(where, exist_ok=True)
+    for filename, content in (files or {}).items():
+        with open(os.path.join(where, filename), "w") as handle:
+            handle.write(content)
+    if "./sar_cosim.vvp" in text:
+        if not os.path.isfile(COSIM):
+            raise BlockError(f"{COSIM} is missing; run make rtl")
+        link = os.path.join(where, "sar_cosim.vvp")
+        if not os.path.lexists(link):
+            os.symlink(COSIM, link)
+    with open(os.path.join(where, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+    with open(os.path.join(where, "run.sp"), "w") as handle:
+        handle.write(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, capture_output=True, text=True)
+    except OSError as error:
+        raise BlockError(f"{name}: ngspice could not start: {error}") from None
+    output = result.stdout + result.stderr
+    with open(os.path.join(where, "run.log"), "w") as handle:
+        handle.write(output)
+    if result.returncode != 0:
+        raise BlockError(f"{name}: ngspice exited with {result.returncode}, see {where}/run.log")
+    return where, output
+
+
+def array(output, vref):
+    """Per side: total top-plate capacitance, coupling of each capacitor, range capacitor, injection."""
+    inputs, held_above, held_below = parse_held(output)
+    steps = dict(zip("pn", side_steps(held_above, held_below)))
+    gain = hold_gain(held_above, held_below, inputs)
+    offset = held_offset(held_above, held_below)
+    frequency, sides = parse_topplate(output)
+    result = {}
+    for side in "pn":
+        total, share = topplate_capacitance(frequency, *sides[side])
+        # steps are C10 first; the model indexes capacitors from C0
+        coupling = [step * total / vref for step in reversed(steps[side])]
+        result[side] = {
+            "total": total,
+            "share": share,
+            "coupling": coupling,
+            "range_cap": (1 - gain) * total,
+            "injection": offset / 2 if side == "p" else -offset / 2,
+        }
+    result["gain"] = gain
+    result["offset"] = offset
+    return result
+
+
+def charge_polynomial(voltage, charge, order=CHARGE_ORDER):
+    """Nonlinear part of the top plate's charge as power-series coefficients in volts, constant first.
+
+    The straight line through the sweep is removed, so what is left is the charge that does not
+    scale with the plate's voltage.
+    """
+    voltage, charge = sweep(np.asarray(voltage, float), np.asarray(charge, float))
+    inside = (voltage >= SWEEP_LOW) & (voltage <= SWEEP_HIGH)
+    if inside.sum() < 4 * order or voltage[inside].min() > SWEEP_LOW + 0.05 or voltage[inside].max() < SWEEP_HIGH - 0.05:
+        raise BlockError(f"the charge sweep does not cover {SWEEP_LOW} to {SWEEP_HIGH} V")
+    voltage, charge = voltage[inside], charge[inside]
+    line = np.polynomial.polynomial.polyfit(voltage, charge, 1)
+    rest = charge - np.polynomial.polynomial.polyval(voltage, line)
+    return list(np.polynomial.polynomial.polyfit(voltage, rest, order))
+
+
+def topplate(folder):
+    columns = read_wrdata(os.path.join(folder, "topplate_charge.txt"), ["v(top_p)", "charge"])
+    return charge_polynomial(columns["v(top_p)"], columns["charge"])
+
+
+def offsets(outputs):
+    """Offset in volts at each common-mode point from the searches at OFFSET_RUNS."""
+    found = {}
+    for common, output in zip(OFFSET_RUNS, outputs):
+        run, zero, fine = printed_values(output, ["offset_mv", "offset_at_0_mv", "offset_at_50m_mv"])
+        found[common] = run * 1e-3
+        found.setdefault(0.0, zero * 1e-3)
+        found.setdefault(0.05, fine * 1e-3)
+    missing = [point for point in COMMON_POINTS if point not in found]
+    if missing:
+        raise BlockError(f"no offset at common mode {missing}")
+    return [found[point] for point in COMMON_POINTS]
+
+
+def noises(outputs):
+    """Input-referred noise in volts at each common-mode point."""
+    if len(outputs) != len(COMMON_POINTS):
+        raise BlockError(f"expected {len(COMMON_POINTS)} noise runs, got {len(outputs)}")
+    return [printed_values(output, ["noise_mv"])[0] * 1e-3 for output in outputs]
+
+
+def run_all(folder, header, netlist, vref, noise=True):
+    """Every block simulation, then the model's parameters. Without noise the noise benches are skipped."""
+    _, output = simulate("weights", "benches/weights.sp", folder, header, netlist)
+    cdac = array(output, vref)
+    where, _ = simulate("topplate", "benches/topplate_charge.sp", folder, header, netlist)
+    charge = topplate(where)
+    offset_outputs = [simulate(f"offset_{common}", "benches/comparator_offset.sp", folder, header, netlist,
+                               vcm=common)[1] for common in OFFSET_RUNS]
+    if noise:
+        noise_outputs = [simulate(f"noise_{common}", "benches/comparator_noise.sp", folder, header, netlist,
+                                  vcm=common)[1] for common in COMMON_POINTS]
+    return {
+        "cdac": cdac,
+        "charge": charge,
+        "offset": offsets(offset_outputs),
+        "noise": noises(noise_outputs) if noise else [0.0] * len(COMMON_POINTS),
+    }
+
+
+def parameter_lines(blocks, vref, temperature, seed, noise=True):
+    """The model's parameter file, one 'name index value' a line."""
+    lines = [f"vref 0 {vref:.9g}", f"temperature 0 {temperature:.9g}", f"seed 0 {seed}",
+             f"ktc_on 0 {1 if noise else 0}", f"noise_on 0 {1 if noise else 0}"]
+    for side in "pn":
+        values = blocks["cdac"][side]
+        lines += [f"total_{side} 0 {values['total']:.9g}", f"range_cap_{side} 0 {values['range_cap']:.9g}",
+                  f"injection_{side} 0 {values['injection']:.9g}"]
+        lines += [f"coupling_{side} {index} {value:.9g}" for index, value in enumerate(values["coupling"])]
+        # the charge sweep is of the p plate; the n plate is drawn as its mirror
+        lines += [f"charge_{side} {index} {value:.9g}" for index, value in enumerate(blocks["charge"])]
+    for index, point in enumerate(COMMON_POINTS):
+        lines += [f"common_point {index} {point:.9g}", f"offset_at {index} {blocks['offset'][index]:.9g}",
+                  f"noise_at {index} {blocks['noise'][index]:.9g}"]
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,126 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import blocks
+from model.agreement import LEVELS, compare, load_sources
+from model.bench import BenchError, convert_lines, sine, split_records
+
+HEADER = ".option seed=1\n.temp 27\n.param vdd=1.8\n.param vref=1.5\n.param vcm=0.75\n"
+
+
+def pwl_level(text, name, instant_us):
+    line = next(line for line in text.splitlines() if line.startswith(name))
+    values = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    times = [float(value.rstrip("u")) * (1 if value.endswith("u") else 1e6) for value in values[0::2]]
+    levels = [1.0 if value == "{vdd}" else float(value) for value in values[1::2]]
+    return float(np.interp(instant_us, times, levels))
+
+
+def test_load_word_is_held_over_each_falling_edge():
+    word = "".join("1" if (index * 7) % 5 < 2 else "0" for index in range(192))
+    text = load_sources(word)
+    for index, bit in enumerate(word):
+        assert pwl_level(text, "vsdi_src", 2.375 + 0.25 * index) == int(bit)
+        assert pwl_level(text, "vtm1_src", 2.375 + 0.25 * index) == 1
+    assert pwl_level(text, "vtm1_src", 2.125) == 0
+    assert pwl_level(text, "vtm1_src", 50.375) == 0
+
+
+@pytest.mark.parametrize("word", ["0" * 191, "0" * 193, "2" + "0" * 191])
+def test_bad_load_word_is_refused(word):
+    with pytest.raises(BenchError):
+        load_sources(word)
+
+
+def test_largest_difference_is_found_in_either_order():
+    base = [100, 200, 300, 400, 500, 600, 700, 800]
+    ahead = list(base)
+    ahead[1] += 3
+    ahead[6] -= 1
+    assert compare(ahead, base)["max_diff_lsb"] == 3
+    assert compare(base, ahead)["max_diff_lsb"] == 3
+    assert compare(base, ahead)["diff_2_lsb"] == -3
+    with pytest.raises(BenchError):
+        compare(base[:7], base)
+
+
+def answers(words_and_codes):
+    return [f"{word} {code} 1" for word, code in words_and_codes]
+
+
+def test_records_split_in_command_order():
+    lines = answers([("111111111111", 5), ("000000000001", 6)])
+    lines += ["loaded"] + answers([("101010101010", 7)])
+    lines += ["noise 11 0.0003 0.77"]
+    records, noise = split_records(lines, (2, 1))
+    assert list(records[0][1]) == [5, 6]
+    assert records[0][0][0].tolist() == [1] * 12
+    assert list(records[1][1]) == [7]
+    assert noise == [(11, 0.0003, 0.77)]
+
+
+@pytest.mark.parametrize("lines", [
+    ["111111111111 5 1"],
+    ["111111111111 5 1", "11111111111 6 1"],
+    ["111111111111 5 0", "000000000001 6 1"],
+])
+def test_short_garbled_or_invalid_records_fail(lines):
+    with pytest.raises(BenchError):
+        split_records(lines, (2,))
+
+
+def test_commands_follow_the_sine():
+    positive, negative = sine(3, 0.25, 1.0, 0.0)
+    lines = convert_lines(positive, negative)
+    assert len(lines) == 3 and lines[1] == "convert 1.250000000 0.250000000"
+    assert positive[1] - negative[1] == pytest.approx(1.0)
+    assert positive[0] + negative[0] == pytest.approx(1.5)
+
+
+def test_compose_sets_the_common_mode_and_takes_the_array_from_the_netlist():
+    deck = "* title\n.include analog/sar_cdac.spice\n.include analog/sar_comparator.spice\nr1 a 0 1\n"
+    text = blocks.compose(deck, HEADER, "/run/cells.spice", vcm=0.05)
+    assert ".param vcm=0.05" in text and ".param vcm=0.75" not in text
+    assert ".include /run/cells.spice" in text
+    assert "analog/sar_cdac.spice" not in text
+    assert text.startswith("* title\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.compose(deck, HEADER.replace(".param vcm=0.75\n", ""), "/run/cells.spice", vcm=0.05)
+    with pytest.raises(blocks.BlockError):
+        blocks.compose("* title\n.include analog/sar_other.spice\n", HEADER, "/run/cells.spice")
+    with pytest.raises(blocks.BlockError):
+        blocks.compose(".include analog/sar_cdac.spice\n", HEADER, "/run/cells.spice")
+
+
+def test_charge_polynomial_keeps_only_the_bend():
+    voltage = np.linspace(-0.05, 1.6, 400)
+    bend = 2e-15 * (voltage - 0.7) ** 3
+    charge = 1.1e-12 * voltage + 3e-13 + bend
+    coefficients = blocks.charge_polynomial(voltage, charge)
+    fitted = np.polynomial.polynomial.polyval(voltage, coefficients)
+    inside = (voltage >= 0) & (voltage <= 1.5)
+    line = np.polynomial.polynomial.polyfit(voltage[inside], bend[inside], 1)
+    expected = bend - np.polynomial.polynomial.polyval(voltage, line)
+    assert np.abs(fitted - expected)[inside].max() < 2e-17
+    # the error between sampling at 1.4 V and ending at 0.02 V keeps its sign
+    error = np.polynomial.polynomial.polyval(1.4, coefficients) - np.polynomial.polynomial.polyval(0.02, coefficients)
+    assert error > 0
+
+
+def test_charge_sweep_must_cover_the_range():
+    voltage = np.linspace(0.5, 1.5, 200)
+    with pytest.raises(blocks.BlockError):
+        blocks.charge_polynomial(voltage, voltage * 1e-12)
+
+
+def test_offsets_take_each_point_from_its_own_run():
+    outputs = [f"offset_mv = {index + 1}\noffset_at_0_mv = {10 + index}\noffset_at_50m_mv = {20 + index}\n"
+               for index in range(len(blocks.OFFSET_RUNS))]
+    values = blocks.offsets(outputs)
+    assert values == pytest.approx([0.010, 0.020, 0.001, 0.002, 0.003, 0.004])
+    with pytest.raises(blocks.BlockError):
+        blocks.offsets(outputs[:-1])
+    with pytest.raises(Exception):
+        blocks.offsets(["offset_mv = 1\n"] * len(blocks.OFFSET_RUNS))
