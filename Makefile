@@ -10,7 +10,7 @@ KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 KIT_MODELS := $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 CIRCUITS := $(wildcard analog/*.spice)
 
-.PHONY: all rtl weights layout extract png test convert signoff crossings clean
+.PHONY: all rtl logic weights layout extract png test convert signoff crossings clean
 
 all: rtl layout weights
 
@@ -19,6 +19,11 @@ rtl: build/rtl/sar_cosim.vvp
 build/rtl/sar_cosim.vvp: $(RTL) cosim/sar_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o $@ $(KIT_MODELS) $^
+
+# the logic's reset test and its bench around the real-number model
+logic:
+	$(PYTHON) scripts/logic_sim.py reset
+	$(PYTHON) scripts/logic_sim.py model
 
 # reset weights from a tt simulation of the loaded array; signoff compares them with rtl/
 weights: build/weights/sar_weights_pkg.sv
