@@ -88,6 +88,19 @@ module tb_sar_logic;
     failures++;
   end
 
+  // sdo stays low outside the read-out mode
+  always @(posedge clk) if ($time > 10 && sdo !== 1'b0) begin
+    $display("FAIL sdo high in mode 00 at %0t", $time);
+    failures++;
+  end
+
+  // the weight registers' gated clocks stay still in mode 00
+  always @(negedge dut.staging_clk or negedge dut.count_clk or negedge dut.bank_clk)
+    if ($time > 10) begin
+      $display("FAIL a weight register clocked in mode 00 at %0t", $time);
+      failures++;
+    end
+
   // dv must fall with reset and stay low through it
   always @(negedge clk) if (!rst_n && dv) begin
     $display("FAIL dv high during reset at %0t", $time);
