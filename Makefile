@@ -10,7 +10,7 @@ KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 KIT_MODELS := $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 CIRCUITS := $(wildcard analog/*.spice)
 
-.PHONY: all rtl model weights layout extract png test convert signoff crossings clean
+.PHONY: all rtl model logic weights layout extract png test convert signoff crossings clean
 
 all: rtl model layout weights
 
@@ -30,6 +30,11 @@ build/model/sar_model: $(RTL) $(MODEL_SOURCES)
 	verilator --binary --timing -DFUNCTIONAL -DUNIT_DELAY= -Wno-fatal -Wno-lint -Wno-style \
 		--top-module sar_model_tb --Mdir build/model/obj -o ../sar_model $(KIT_MODELS) $^ > build/model/verilator.log
 	test -x $@
+
+# the logic's reset test and its bench around the real-number model
+logic:
+	$(PYTHON) scripts/logic_sim.py reset
+	$(PYTHON) scripts/logic_sim.py model
 
 # reset weights from a tt simulation of the loaded array; signoff compares them with rtl/
 weights: build/weights/sar_weights_pkg.sv
