@@ -7,7 +7,7 @@ module sar_model_tb;
   localparam int LOAD_BITS = 192;
 
   logic        clk = 1'b0;
-  logic        rst_n = 1'b0;
+  logic        rst_n = 1'b1;
   logic [1:0]  tm = 2'b00;
   logic        sdi = 1'b0;
   logic        smp, clkc, comp_p, comp_n, dv, sdo, word_done;
@@ -94,6 +94,10 @@ module sar_model_tb;
     end
 
     // reset, then the invalid first conversions
+    // Every flop starts at 0 in Verilator, with no edge at time 0, so the reset synchroniser is
+    // first clocked high and reset is then asserted, which gives every asynchronous reset an edge.
+    repeat (3) @(negedge clk);
+    #1 rst_n = 1'b0;
     #(3.1 * HALF_PERIOD) rst_n = 1'b1;
     repeat (3) @(posedge smp);
 
