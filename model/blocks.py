@@ -39,7 +39,7 @@ def compose(deck, header, netlist, netlist_cell="sar_cdac", vcm=None):
     co-simulated logic pointed at a link in the run folder.
     """
     lines = deck.splitlines()
-    if not lines or not lines[0].startswith("*"):
+    if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
         raise BlockError("the deck has no title line")
     if vcm is not None:
         header, count = re.subn(r"(?im)^\.param\s+vcm\s*=\s*\S+\s*$", f".param vcm={vcm}", header)
