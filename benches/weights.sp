@@ -156,7 +156,7 @@ print inject_n_re inject_n_im
 alter @iprobe_n[acmag] = 0
 
 * two conversions
-tran 0.1n 9800n
+tran 1n 9800n
 let difference = v(top_p) - v(top_n)
 let input = v(sourcep) - v(sourcen)
 meas tran input_a find input at=1600n
