@@ -71,7 +71,7 @@ set wr_vecnames
 option numdgt=12
 save v(ip_src) v(in_src) v(vref_src) v(vdd) v(dv) v(xadc.smp) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5)
 + v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-tran 0.5n 97.5u
+tran 2n 97.5u
 wrdata agreement.txt v(ip_src) v(in_src) v(vref_src) v(vdd) v(dv) v(xadc.smp) v(dout9) v(dout8) v(dout7)
 + v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 quit
