@@ -10,7 +10,7 @@ KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 KIT_MODELS := $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 CIRCUITS := $(wildcard analog/*.spice)
 
-.PHONY: all rtl model weights layout extract png test convert signoff crossings clean
+.PHONY: all rtl model weights layout extract png test convert signoff datasheet crossings clean
 
 all: rtl model layout weights
 
@@ -71,6 +71,13 @@ convert: rtl layout
 signoff: all
 	signoff run signoff/sar_adc.toml
 	signoff run signoff/sar_cdac.toml
+
+# the datasheet and its curves, read from finished runs of both configurations (make signoff);
+# DATASHEET_RUNS="--adc FOLDER --cdac FOLDER" reads other run folders
+DATASHEET_RUNS ?=
+datasheet: model
+	$(PYTHON) scripts/plots.py $(DATASHEET_RUNS)
+	$(PYTHON) scripts/datasheet.py $(DATASHEET_RUNS)
 
 # each block's shortest bench at the corner crossings, outside CI; BLOCKS=comparator reruns one block
 BLOCKS ?=
