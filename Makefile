@@ -10,9 +10,9 @@ KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 KIT_MODELS := $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 CIRCUITS := $(wildcard analog/*.spice)
 
-.PHONY: all rtl weights layout extract png test convert signoff crossings clean
+.PHONY: all rtl weights layout extract png test convert signoff crossings clean flow
 
-all: rtl layout weights
+all: rtl layout weights flow
 
 rtl: build/rtl/sar_cosim.vvp
 
@@ -44,6 +44,16 @@ extract: build/extracted/sar_cdac.spice
 build/extracted/sar_cdac.spice: build/layout/sar_cdac.gds analog/sar_cdac.spice signoff/sar_cdac.toml
 	signoff extract signoff/sar_cdac.toml sar_cdac
 	test -s $@
+
+# the logic routed by the stock ORFS flow, which the logic_flow and power benches read
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+ROUTED := build/flow/results/sky130hd/sar_logic/base/6_final.odb
+
+flow: $(ROUTED)
+
+$(ROUTED): $(RTL) flow/config.mk flow/sar_logic.sdc scripts/flow.sh
+	scripts/flow.sh
 
 png: doc/sar_cdac_layout.png
 

@@ -1,0 +1,34 @@
+# sar_logic through the stock ORFS flow, sky130hd
+
+export DESIGN_NAME = sar_logic
+export PLATFORM = sky130hd
+
+PROJECT_ROOT := $(abspath $(dir $(DESIGN_CONFIG))..)
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/sar_weights_pkg.sv \
+                       $(PROJECT_ROOT)/rtl/sar_logic.sv
+export SDC_FILE = $(PROJECT_ROOT)/flow/sar_logic.sdc
+
+# repair at both timing corners
+# These two bound the supply and temperature range (1.71 to 1.89 V, -20 to 85 C): the kit's
+# slowest corner is cold at 1.60 V, its fastest cold at 1.95 V.
+KIT_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# floorplan
+export CORE_UTILIZATION = 35
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 4
+export PLACE_DENSITY = 0.55
+
+# repeatable routing
+export OR_SEED = 7
+
+# small clock buffers
+# At 4 MHz the tree needs no strength. CTS picks clkbuf_16 by default, and the clock network
+# then drew nearly twice the power.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4

@@ -1,0 +1,26 @@
+#!/usr/bin/env bash
+# Routes sar_logic with the stock ORFS flow into build/flow.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+root=$PWD
+
+: "${FLOW_HOME:?FLOW_HOME must name the flow folder of OpenROAD-flow-scripts}"
+export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
+export TMPDIR=/tmp
+cores="${NUM_CORES:-$(nproc)}"
+
+# a fresh run, so that no stale result survives a failed step
+work=$root/build/flow
+rm -rf "$work"
+mkdir -p "$work"
+
+start=$(date +%s)
+if ! make -C "$work" -f "$FLOW_HOME/Makefile" \
+    DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+    OPENROAD_EXE="$(command -v openroad)" YOSYS_EXE="$(command -v yosys)" \
+    NUM_CORES="$cores" finish drc > "$work/flow.log" 2>&1; then
+  tail -n 40 "$work/flow.log"
+  echo "flow: failed, see $work/flow.log" >&2
+  exit 1
+fi
+echo "flow: sar_logic routed in $(( $(date +%s) - start )) s on $cores cores"
