@@ -1,7 +1,10 @@
-"""Average power drawn from the supply and the reference over whole conversions."""
+"""Average power drawn from the supply and the reference over whole conversions, plus the routed logic."""
+
+import os
 
 import numpy as np
 
+from measure import logic_power
 from measure.waveform import MeasureError, crossings, read_declared, read_wrdata, report, run_main, settled_level, signoff_path
 
 SKIPPED = 1
@@ -37,12 +40,25 @@ def evaluate(columns, conversions):
     }
 
 
+def combine(analog, logic):
+    """The transistor figures, the logic's report and their sum."""
+    figures = dict(analog)
+    figures.update(logic)
+    figures["total_uw"] = analog["analog_uw"] + logic["logic_uw"]
+    return figures
+
 
 def main():
     conversions = read_declared(signoff_path("power.count"), "conversions")
     names = ["v(vdd)", "v(vref)", "i(vmeter_vdd)", "i(vmeter_vref)", "v(xadc.smp)"]
     columns = read_wrdata(signoff_path("power.txt"), names)
-    report(evaluate(columns, conversions))
+    analog = evaluate(columns, conversions)
+
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise MeasureError("SIGNOFF_CORNER is not set")
+    logic = logic_power.measure(os.path.dirname(signoff_path("power.txt")), corner)
+    report(combine(analog, logic))
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.power import average_power, evaluate
+from measure.power import average_power, combine, evaluate
 from measure.waveform import MeasureError
 
 PERIOD = 5e-6
@@ -58,3 +58,11 @@ def test_window_outside_record_fails():
 def test_current_out_of_the_converter_reads_negative():
     columns = record(12, lambda t: np.full_like(t, -10e-6), lambda t: np.zeros_like(t))
     assert evaluate(columns, 8)["vdd_uw"] == pytest.approx(-18.0, rel=1e-3)
+
+
+def test_total_adds_the_logic():
+    analog = {"vdd_uw": 3.3, "vref_uw": 0.87, "analog_uw": 4.17, "rate_ksps": 200.0}
+    figures = combine(analog, {"logic_uw": 28.5, "annotated_pct": 100.0})
+    assert figures["total_uw"] == pytest.approx(32.67)
+    assert figures["analog_uw"] == pytest.approx(4.17)
+    assert figures["logic_uw"] == pytest.approx(28.5)

@@ -1,0 +1,113 @@
+// Activity of the routed sar_logic in mode 00, converting a -1 dBFS sine, for its power report.
+// An ideal comparator decides on the residue of a weighted search with the reset weights, 25 ns
+// after each clkc edge, and holds its decision until the next one.
+`timescale 1ns/1ps
+
+module sar_logic_activity_tb;
+  import sar_weights_pkg::*;
+
+  localparam real PERIOD = 250.0;
+  localparam int STEPS = 20;
+  localparam int WARMUP = 3;
+  localparam real DECISION_DELAY = 25.0;
+  localparam real PI = 3.141592653589793;
+
+  // conversions in the record and sine cycles in them, overridden with -P
+  parameter int CONVERSIONS = 16;
+  parameter int CYCLES = 7;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        comp_p = 1'b0;
+  logic        comp_n = 1'b0;
+  logic [1:0]  tm = 2'b00;
+  logic        sdi = 1'b0;
+  wire         smp;
+  wire         clkc;
+  wire  [10:0] drive_p;
+  wire  [10:0] drive_n;
+  wire  [9:0]  dout;
+  wire         dv;
+  wire         sdo;
+
+  sar_logic dut (
+    .clk     (clk),
+    .rst_n   (rst_n),
+    .comp_p  (comp_p),
+    .comp_n  (comp_n),
+    .tm      (tm),
+    .sdi     (sdi),
+    .smp     (smp),
+    .clkc    (clkc),
+    .drive_p (drive_p),
+    .drive_n (drive_n),
+    .dout    (dout),
+    .dv      (dv),
+    .sdo     (sdo)
+  );
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // ideal comparator on the residue, in LSB
+  int  conversion = 0;
+  int  bit_index;
+  real residue;
+  int  expected_sum;
+
+  function automatic int weight(int index);
+    return int'(RESET_WEIGHTS[index*16 +: 16]);
+  endfunction
+
+  always @(negedge smp) begin
+    residue = 0.891 * 512.0 * $sin(2.0 * PI * CYCLES * conversion / CONVERSIONS);
+    bit_index = 11;
+    expected_sum = 512 * 64;
+    conversion = conversion + 1;
+  end
+
+  always @(posedge clkc) begin
+    #(DECISION_DELAY);
+    comp_p = residue > 0.0;
+    comp_n = !comp_p;
+    if (bit_index >= 0) begin
+      residue = comp_p ? residue - weight(bit_index) / 64.0 : residue + weight(bit_index) / 64.0;
+      expected_sum = comp_p ? expected_sum + weight(bit_index) : expected_sum - weight(bit_index);
+      bit_index = bit_index - 1;
+    end
+  end
+
+  // codes against the same weighted sum
+  // The gate-level flops update in no set order at an edge, so dout is read 1 ns after dv rises.
+  int checked = 0;
+  int mismatches = 0;
+  int expected_code;
+
+  always @(posedge dv) begin
+    #1;
+    expected_code = (expected_sum + 32) >>> 6;
+    if (expected_code < 0)
+      expected_code = 0;
+    else if (expected_code > 1023)
+      expected_code = 1023;
+    checked = checked + 1;
+    if (dout !== 10'(expected_code))
+      mismatches = mismatches + 1;
+  end
+
+  // reset released inside a high phase, record whole conversions after the warm-up
+  initial begin
+    #(10 * PERIOD + 60.0);
+    rst_n = 1'b1;
+    repeat (WARMUP) @(negedge smp);
+    $dumpfile("activity.vcd");
+    $dumpvars(2, dut);
+    // one picosecond past the last edge, so that the record ends on a timestamp
+    #(CONVERSIONS * STEPS * PERIOD + 0.001);
+    $dumpflush;
+    $display("conversions = %0d", CONVERSIONS);
+    $display("codes_checked = %0d", checked);
+    $display("code_mismatches = %0d", mismatches);
+    $finish;
+  end
+
+endmodule
