@@ -1,6 +1,4 @@
-// Activity of the routed sar_logic in mode 00, converting a -1 dBFS sine, for its power report.
-// An ideal comparator decides on the residue of a weighted search with the reset weights, 25 ns
-// after each clkc edge, and holds its decision until the next one.
+// Mode-00 activity of the routed sar_logic for its power report
 `timescale 1ns/1ps
 
 module sar_logic_activity_tb;
@@ -48,7 +46,9 @@ module sar_logic_activity_tb;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  // ideal comparator on the residue, in LSB
+  // ideal comparator on a -1 dBFS sine
+  // It decides on the residue left by the reset weights, in LSB, 25 ns after each clkc edge, and
+  // holds its decision until the next one, as the comparator's latch does.
   int  conversion = 0;
   int  bit_index;
   real residue;
