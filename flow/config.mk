@@ -28,7 +28,10 @@ export PLACE_DENSITY = 0.55
 # repeatable routing
 export OR_SEED = 7
 
-# small clock buffers
+# clock tree
 # At 4 MHz the tree needs no strength. CTS picks clkbuf_16 by default, and the clock network
-# then drew nearly twice the power.
-export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
+# then drew nearly twice the power. Nor do we balance the gated banks' insertion delay: that adds
+# delay buffers to the branch that toggles in every mode, to match branches that are quiet in
+# mode 00, and the few paths between the two have half a period to spare.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay \
+                  -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4}
