@@ -11,8 +11,8 @@ export VERILOG_FILES = $(PROJECT_ROOT)/rtl/sar_weights_pkg.sv \
 export SDC_FILE = $(PROJECT_ROOT)/flow/sar_logic.sdc
 
 # repair at both timing corners
-# These two bound the supply and temperature range (1.71 to 1.89 V, -20 to 85 C): the kit's
-# slowest corner is cold at 1.60 V, its fastest cold at 1.95 V.
+# These two bound the specification's 1.71 to 1.89 V and -20 to 85 C. The kit's slowest view is
+# the cold one at 1.60 V and its fastest is the cold one at 1.95 V.
 KIT_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
@@ -30,8 +30,8 @@ export OR_SEED = 7
 
 # clock tree
 # At 4 MHz the tree needs no strength. CTS picks clkbuf_16 by default, and the clock network
-# then drew nearly twice the power. Nor do we balance the gated banks' insertion delay: that adds
-# delay buffers to the branch that toggles in every mode, to match branches that are quiet in
-# mode 00, and the few paths between the two have half a period to spare.
+# then drew nearly twice the power. We also skip balancing the insertion delay of the gated
+# banks, because it adds delay buffers to the branch that toggles in every mode to match branches
+# that are quiet in mode 00. The few paths between the two have half a period to spare.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay \
                   -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4}

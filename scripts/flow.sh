@@ -20,6 +20,7 @@ if ! make -C "$work" -f "$FLOW_HOME/Makefile" \
     OPENROAD_EXE="$(command -v openroad)" YOSYS_EXE="$(command -v yosys)" \
     NUM_CORES="$cores" finish drc > "$work/flow.log" 2>&1; then
   tail -n 40 "$work/flow.log"
+  rm -rf "$work/results"
   echo "flow: failed, see $work/flow.log" >&2
   exit 1
 fi
