@@ -11,7 +11,7 @@ python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check -r req
 
 # tools that come with the machine image and no registry serves in the versions used here
 missing=0
-for tool in ngspice iverilog vvp verilator magic signoff; do
+for tool in ngspice iverilog vvp verilator yosys openroad klayout magic signoff; do
   if ! command -v "$tool" >/dev/null; then
     echo "setup: $tool is not on PATH" >&2
     missing=1
