@@ -118,3 +118,31 @@ and 8 brought it to 8.8 fF.
 **The converter's end levels read 0.5 LSB worse once vref came through the package.** The on-chip
 reference rings by about 2 mV for 2 ns exactly at the sampling edge, as Ce returns to it, and the
 ideal code was taken from the on-chip vref at that edge. It is now taken from the bench's source.
+
+## Model
+
+**The first model bench read 30.9 dB with the reset weights.** Its records were realigned as if the
+testbench answered each conversion one command late, so the last sample of every record was a copy and
+the coherent sine leaked into every bin. The testbench answers each command with its own conversion,
+and the records are now taken as they come (59.6 dB at tt).
+
+**Every code read 512 in Verilator once the weights moved into a bank.** Verilator starts every flop
+at 0 and has no edge at time 0, so with rst_n low from the start the synchronised reset never fell and
+the bank was never loaded with the reset weights. Icarus, whose flops start unknown, did not show it.
+The model testbench now clocks the synchroniser high first and then asserts reset. The silicon is not
+affected, since its asynchronous resets act on the level.
+
+## Logic and flow
+
+**The clock tree drew 14.7 uW for 63 flops.** The tree builder picked clkbuf_16 by default. With
+clkbuf_2 and clkbuf_4 only, the clock network drew 8.4 uW.
+
+**Insertion-delay balancing added 21 buffers that toggle at full rate.** They matched the gated banks,
+which are quiet in mode 00, and brought the logic to 44.3 uW. Building the tree with
+`-no_insertion_delay` took it to 39.2 uW.
+
+**A VCD dumped at depth 1 annotated 43 of 1816 pins.** The rest would have taken default activity.
+The activity testbench dumps at depth 2, which annotates all but one antenna diode pin.
+
+**Gate-level codes read at the rise of dv came one conversion late.** Zero-delay flops update in no
+set order, so the testbench now reads dout 1 ns after dv rises.
