@@ -72,8 +72,18 @@ def test_wide_code_shows_where_and_which_way():
     assert inl[800] - inl[650] == pytest.approx(-0.6, abs=0.2)
 
 
-def test_density_needs_both_ends_and_a_long_record():
-    with pytest.raises(ScoreError):
-        code_density(np.clip(density_record(), 1, 1023))
+def test_lost_end_codes_count_as_missing():
+    short_range = np.clip(density_record(), 0, 1016)
+    _, dnl, inl, histogram = code_density(short_range)
+    assert histogram[1017:].sum() == 0
+    assert dnl[1016:] == pytest.approx(-1.0)
+    assert np.abs(inl).max() > 3
+    low_range = np.clip(density_record(), 8, 1023)
+    _, dnl, inl, _ = code_density(low_range)
+    assert dnl[:7] == pytest.approx(-1.0)
+    assert inl[7] < -3
+
+
+def test_density_needs_a_long_record():
     with pytest.raises(ScoreError):
         code_density(density_record()[:1000])
