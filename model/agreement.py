@@ -10,7 +10,7 @@ from measure.converter import conversions
 from measure.waveform import MeasureError, read_wrdata, report
 from model import blocks
 from model.bench import (BenchError, CALIBRATION_FREQUENCY, CALIBRATION_LEVEL, CALIBRATION_PHASES, VCM,
-                         calibrate, convert_lines, run_model, sine, split_records)
+                         calibrate, convert_lines, run_environment, run_model, sine, split_records)
 
 # the converter testbench's levels, and where the testbench converts them
 LEVELS = (-1.470, -1.083, -0.612, -0.147, 0.038, 0.527, 0.951, 1.470)
@@ -77,15 +77,7 @@ def compare(measured, modelled):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    header_path = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not (folder and header_path and netlist):
-        raise BenchError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    with open(header_path) as handle:
-        header = handle.read()
-    vref = float(os.environ.get("SIGNOFF_VREF", "1.5"))
-    temperature = float(os.environ["SIGNOFF_TEMP"])
+    folder, header, netlist, vref, temperature, _ = run_environment()
 
     # The transient on transistors is noiseless, so the model runs without noise here, and the
     # comparator's noise benches are not needed.

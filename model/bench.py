@@ -106,17 +106,25 @@ def calibrate(words):
         raise BenchError(f"the solver refused a {len(words)}-sample record: {error}") from None
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    header_path = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not (folder and header_path and netlist):
-        raise BenchError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    with open(header_path) as handle:
+def run_environment():
+    """The run folder, header text, netlist, vref, temperature and seed that signoff gives a run."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} must be set")
+    with open(os.environ["SIGNOFF_HEADER"]) as handle:
         header = handle.read()
-    vref = float(os.environ.get("SIGNOFF_VREF", "1.5"))
-    temperature = float(os.environ["SIGNOFF_TEMP"])
-    seed = int(os.environ.get("SIGNOFF_SEED", "0") or 0)
+    try:
+        vref = float(os.environ.get("SIGNOFF_VREF", "1.5"))
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+        seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+    except ValueError as error:
+        raise BenchError(f"unreadable run setting: {error}") from None
+    return os.environ["SIGNOFF_DIR"], header, os.environ["SIGNOFF_NETLIST"], vref, temperature, seed
+
+
+def main():
+    folder, header, netlist, vref, temperature, seed = run_environment()
 
     # block simulations
     parameters = blocks.run_all(folder, header, netlist, vref)

@@ -82,22 +82,20 @@ module sar_analog_model (
            / (common_point[index] - common_point[index - 1]);
   endfunction
 
-  function automatic real offset_at_common(input real common);
-    if (common <= common_point[0])
-      return offset_at[0];
-    for (int index = 1; index < COMMON_POINTS; index++)
-      if (common <= common_point[index])
-        return interpolate(offset_at[index - 1], offset_at[index], index, common);
-    return offset_at[COMMON_POINTS - 1];
+  localparam int OFFSET = 0;
+  localparam int NOISE = 1;
+
+  function automatic real table_value(input int which, input int index);
+    return which == OFFSET ? offset_at[index] : noise_at[index];
   endfunction
 
-  function automatic real noise_at_common(input real common);
+  function automatic real at_common(input int which, input real common);
     if (common <= common_point[0])
-      return noise_at[0];
+      return table_value(which, 0);
     for (int index = 1; index < COMMON_POINTS; index++)
       if (common <= common_point[index])
-        return interpolate(noise_at[index - 1], noise_at[index], index, common);
-    return noise_at[COMMON_POINTS - 1];
+        return interpolate(table_value(which, index - 1), table_value(which, index), index, common);
+    return table_value(which, COMMON_POINTS - 1);
   endfunction
 
   // one top plate after its bottom plates moved
@@ -209,8 +207,8 @@ module sar_analog_model (
     top[P] = plate(P, drive_p);
     top[N] = plate(N, drive_n);
     last_common = (top[P] + top[N]) / 2.0;
-    last_offset = offset_at_common(last_common);
-    last_sigma = noise_on != 0 ? noise_at_common(last_common) : 0.0;
+    last_offset = at_common(OFFSET, last_common);
+    last_sigma = noise_on != 0 ? at_common(NOISE, last_common) : 0.0;
     last_noise = last_sigma * gaussian();
     comp_p = (top[P] - top[N] - last_offset + last_noise) > 0.0;
     comp_n = !comp_p;

@@ -124,3 +124,19 @@ def test_offsets_take_each_point_from_its_own_run():
         blocks.offsets(outputs[:-1])
     with pytest.raises(Exception):
         blocks.offsets(["offset_mv = 1\n"] * len(blocks.OFFSET_RUNS))
+
+
+def test_run_settings_must_be_given(monkeypatch, tmp_path):
+    from model.bench import run_environment
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    for name, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+                        "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_TEMP": "85", "SIGNOFF_SEED": "2"}.items():
+        monkeypatch.setenv(name, value)
+    assert run_environment()[3:] == (1.5, 85.0, 2)
+    monkeypatch.setenv("SIGNOFF_TEMP", "hot")
+    with pytest.raises(BenchError):
+        run_environment()
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    with pytest.raises(BenchError):
+        run_environment()
