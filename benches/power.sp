@@ -52,7 +52,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(vdd) v(vref) i(vmeter_vdd) i(vmeter_vref) v(xadc.smp)
-tran 2n 50u
+tran 0.5n 50u
 wrdata power.txt v(vdd) v(vref) i(vmeter_vdd) i(vmeter_vref) v(xadc.smp)
 echo "conversions = 8" > power.count
 quit
