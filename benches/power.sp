@@ -52,6 +52,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(vdd) v(vref) i(vmeter_vdd) i(vmeter_vref) v(xadc.smp)
+* The supply charge is integrated from the saved points, so the step is held at 0.5 ns. At 2 ns
+* the current spikes are thinned out and the analog power read 5.36 uW against 4.17 uW.
 tran 0.5n 50u
 wrdata power.txt v(vdd) v(vref) i(vmeter_vdd) i(vmeter_vref) v(xadc.smp)
 echo "conversions = 8" > power.count
