@@ -30,43 +30,50 @@ the finding, or the part that will bring it.
      - fails a row unseen
      - The comparator rows run at vcm 0, 0.05, 0.15, 0.45, 0.75 and 0.8 V, and the model takes
        noise and offset at each decision's own common mode.
-     - comparator and comparator_noise benches over that list. The model comes later and is
-       listed as pending.
+     - comparator and comparator_noise benches over that list. Each run of the model bench
+       simulates the comparator's offset and noise at those points and interpolates them at each
+       decision's mean common mode, and prints both per decision (noise_d11_mv to noise_d0_mv).
    * - DR-3
      - With plain top-plate sampling the range is about ±1.45 V, so the top 30 codes never occur.
      - fails the specification
      - Range extension: C6 samples the input on its bottom plate through sar_range_driver and
        returns to vref when sampling ends.
-     - The converter bench converts ±1.47 V (±0.98 FS). The model's INL record comes with the
-       model.
+     - The converter bench converts ±1.47 V (±0.98 FS). The model's code-density record runs a
+       sine 30 mV beyond full scale and prints the hits on both end codes.
    * - DR-4
      - The raw step is 0.47 LSB, so quantisation of the 10-bit output is 0.935 mV rms and the
        first budget missed its own 59.5 dB.
      - degrades margin
      - Budget re-booked with 0.36 mV for every other term combined.
-     - The model bench will print its noiseless SNDR beside sndr_db (pending with the model).
+     - The model bench prints sndr_noiseless_db beside sndr_db (59.89 and 59.53 dB at tt).
    * - DR-5
      - Two 192-bit weight banks clocked at full rate cost about 70 uW, over the 60 uW row.
      - fails a row by its measurement
      - Both banks are clock-gated with kit gating cells, and logic power comes from
        report_power on the routed design with activity from a mode-00 run.
-     - The power bench prints analog_uw now. The routed logic and its report come with the
-       weight bank and the flow (pending).
+     - Both 192-bit registers and the load count sit behind kit gating cells, and 78 of 470 flops
+       see the clock in mode 00 (the raw read-out register accounts for most of the step from
+       60). tests/rtl/tb_sar_logic.sv checks that the gated clocks stay still in mode 00. The
+       power bench prints logic_uw (39.2 uW), annotated_pct (99.98%) and analog_uw, and the row
+       power holds the total.
    * - DR-6
      - A weight load takes 192 clocks, and leaving the load mode early would commit garbage.
      - fails the logic bench or the agreement row
      - A 192-bit staging register is committed only after exactly 192 bits, at a conversion
        boundary.
-     - Comes with the weight load and its logic bench (pending).
+     - The logic bench runs loads of 191, 192 and 193 bits, a reset in the middle of a load and
+       between a load and its boundary, and checks every conversion during a load against the old
+       bank (row logic_bench). The planted fault logic_commit_early commits after 191 bits and
+       the logic bench catches it.
    * - DR-7
      - A record read LSB first passes every refusal, and oversized weights wrap the
        accumulator so dout reads 0 instead of 1023.
      - breaks the converter after calibration
      - The solver checks weights before packing, and the accumulator saturates.
-     - The accumulator saturates in sar_logic now (20-bit signed), and rounding is one bit wider
-       so a saturated sum cannot wrap. The solver tests and the
-       logic bench case with the largest weights come with the solver and the weight load
-       (pending).
+     - The accumulator saturates (20-bit signed) and rounding is one bit wider. tests/test_solver.py
+       refuses a reversed bit order, swapped columns, a level beyond the band, a negative weight and
+       a weight beyond 16 bits. The logic bench loads all-0xFFFF weights and reads 1023 for an
+       all-ones word and 0 for an all-zeros word.
    * - DR-8
      - The reset weights come from a tt run, and a stale package fails the levels rows at the
        other corners.
@@ -91,7 +98,9 @@ the finding, or the part that will bring it.
      - INL from the 4096-sample record has about 2.9 hits per code and never sees the end codes.
      - degrades margin
      - INL has its own code-density record of at least 2^17 samples, slightly beyond full scale.
-     - Comes with the model (pending).
+     - The model bench converts 131072 samples of a sine 30 mV beyond full scale and prints
+       density_length, the hits on codes 0 and 1023 and the lowest and highest code beside inl_lsb.
+       A code that never occurs counts as a code of zero width, end codes too.
    * - R2-1
      - Charge on the nonlinear top-plate capacitance (comparator gates, switch junctions) differs
        between sampling and the last decision, where both plates sit near ground. The error is a
@@ -103,23 +112,27 @@ the finding, or the part that will bring it.
        array it is 0.031 mV rms at worst (ff, 85 C), against the 0.18 mV distortion budget. The stated case
        assumed 4 fF vanishing above 1.1 V, which this switch and comparator do not show.
      - Row topplate_distortion on the topplate_charge bench, every corner at -20 and 85 C. The
-       switch bench does not yet step the array to the last
-       decision's common mode, and the model's switch polynomial does not yet include the known
-       DAC steps, so the case stays listed in signoff/pending.
+       model takes the same charge curve as a polynomial and applies it at every decision, with
+       each plate where the known DAC steps have put it, so the error reaches SNDR and INL as the
+       plates walk to the last decision's common mode.
    * - R2-2
      - D4 is nearly always the complement of D5, so a 128-sample record can leave the fit
        singular and the solver refuses a good chip as ill-conditioned.
      - fails production test
      - Add W5 = 2 W4 as a weighted equation (both capacitors are in the LSB array) and check
        conditioning afterwards. Test 128-sample fits over several mismatch draws and phases.
-     - Comes with the solver (pending).
+     - tests/test_solver.py: an exact complement of D4 and D5 in every word calibrates with a
+       condition below 100, the prior moves a fit that does not need it by under 0.03 LSB, and
+       128- and 70-sample fits over four seeds, three phases and three arrays stay within 1 dB of
+       the 4096-sample fit. Rows model_short_record and model_short_record_70.
    * - R2-3
      - W6 and W5 are nominally almost equal, so the order check before packing rejects good
        chips whose single-unit C5 is low and whose bridge is high.
      - fails production test
      - No order check between W6 and W5; each keeps its own band. A solver test with W5 just
        above W6 must be accepted.
-     - Comes with the solver (pending).
+     - tests/test_solver.py accepts W5 just above W6 and never compares the two. The drawn array's
+       W5 (8.23) is above its W6 (8.08).
    * - R3-1
      - sky130_fd_pr__cap_mim_m3_1's first terminal is the capm top plate, but sar_cdac put it on
        the drivers and the met3 plate on the sampling node and the bridge node. Drawn as the
@@ -144,8 +157,9 @@ the finding, or the part that will bring it.
        30 fF integrating capacitors bring it to 0.47 mV there, inside the 0.5 mV row. The 0.25 mV
        budget of the fine decisions is met at ss and missed at tt (0.28 mV) and ff (0.47 mV).
      - Row comparator_noise at every corner and vcm 0 to 0.8 V, printing noise_pair_mv,
-       noise_latch_mv, noise_integrating_mv and their factors. The model takes the total at each
-       decision's common mode (pending with the model).
+       noise_latch_mv, noise_integrating_mv and their factors. The model bench runs the same deck
+       at each common-mode point of its own run and uses the total at each decision's common mode
+       (0.27 mV at D0 at tt).
    * - R3-3
      - The weights summed to 517.9 LSB at tt and about 515.5 at ff, and every fF of non-scaling
        top-plate capacitance costs about 0.6 LSB at ff. No row saw the sum outside tt, and a drawn
@@ -165,7 +179,8 @@ the finding, or the part that will bring it.
        latch holds the enable while clk is high. The co-simulation and the RTL testbench run the
        kit's own Verilog model of the cell.
      - The converter bench at every corner and tests/rtl/tb_sar_logic.sv run through the cell.
-       The routed flow's gating setup and hold come with the flow (pending, logic_flow).
+       The logic_flow bench prints the setup and hold slack of all four gating cells of the routed
+       logic at the slow and fast Liberty with a 5% derate, inside rows logic_setup and logic_hold.
    * - R3-5
      - Reset release was not synchronised, so a release near the falling edge could split the
        step counter from the warm-up count and publish a valid-looking first conversion. The
@@ -178,8 +193,9 @@ the finding, or the part that will bring it.
      - tests/rtl/tb_sar_logic.sv asserts reset inside a conversion and releases it 3, 0.5 and 0 ns
        around a falling edge, 3 and 0.5 ns around a rising edge and 60 ns into a high phase, and
        checks dv on the first two publishes and the codes after them each time. The row
-       first_conversion_flagged holds it on transistors. The logic bench with its own release
-       offsets comes with the test mode (pending).
+       first_conversion_flagged holds it on transistors. The logic bench releases reset at -3,
+       -0.5, 0, 0.5 and 3 ns around both edges and checks dv and the codes each time (row
+       logic_bench).
    * - R3-6
      - Every block bench used an ideal vref, and the converter's had a 1 nF board capacitor and no
        package, so no bench showed vref settling within the 125 ns low phase after the C10 step.

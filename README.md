@@ -32,24 +32,38 @@ belong to the co-simulated logic, so no ideal element stands between two analog 
 ## Results
 
 The figures below come from `signoff run signoff/sar_adc.toml -j 6` and
-`signoff run signoff/sar_cdac.toml -j 2` on this tree, the same runs that `.ci/run` makes. Every
-block is on transistors with junction areas. The CDAC is drawn (layout/sar_cdac.tcl), and every bench
-that holds the array simulates its capacitance-only extraction, so the column "netlist" says
+`signoff run signoff/sar_cdac.toml -j 2` on this tree, the runs that `.ci/run` makes, except the
+power row, which is `signoff sim signoff/sar_adc.toml power --corner tt`. Every block is on
+transistors with junction areas. The CDAC is drawn (layout/sar_cdac.tcl), and every bench that
+holds the array simulates its capacitance-only extraction, so the column "netlist" says
 "extracted array" there. The other blocks are schematics with estimated wire loads. signoff's own
-table labels every row of sar_adc.toml "schematic", which is listed in `signoff/pending`. Rows marked
-pending are listed there with their reasons.
+table labels these rows "schematic" or "configured", which is listed in `signoff/pending`.
+doc/datasheet.md gives every row with its minimum, typical and maximum.
 
 | row | limit | result | netlist | corner, bench |
 |---|---|---|---|---|
+| model_sndr, -1 dBFS near Nyquist after calibration, 3 mismatch draws | at least 58 dB | 58.89 dB worst (ff), 59.53 dB tt | model, extracted array | tt, ss, ff, model |
+| model_sndr_stretch (stretch) | at least 59.5 dB | 59.53 dB | model, extracted array | tt, model |
+| model_inl, code density of 2^17 samples | at most 1 LSB | 0.54 LSB worst (tt) | model, extracted array | tt, ss, ff, model |
+| model_short_record, 128-sample weights | within 1 dB | 0.04 dB worst (ss) | model, extracted array | tt, ss, ff, model |
+| model_short_record_70 (stretch) | within 1 dB | 0.40 dB worst (ff) | model, extracted array | tt, ss, ff, model |
+| model_agreement, calibrated weights loaded through tm 10 | at most 2 LSB | 1 LSB at every corner | extracted array against the model | tt, ss, ff, agreement |
 | levels_tt, eight DC levels with the reset weights | at most 4 LSB | 0.90 LSB | extracted array | tt, converter |
 | levels, the same at every corner | at most 4 LSB | 1.34 LSB worst (0.90 tt, 0.90 ss, 1.34 ff) | extracted array | tt, ss, ff, converter |
 | switch_sfdr, held value at the last decision | at least 70 dB | 103.6 dB | extracted array | ss at 85 C, switch |
 | switch_sfdr_extracted (signoff/sar_cdac.toml) | at least 70 dB | 103.1 dB | extracted array | ss at 85 C, switch |
 | comparator_decision, 0.5 mV, vcm 0 to 0.8 V | at most 25 ns | 18.3 ns worst, at vcm 0.8 V | schematic | ss, comparator |
 | comparator_noise, vcm 0 to 0.8 V, a .noise and kT/C estimate | at most 0.5 mV | 0.471 mV worst (0.281 tt, 0.185 ss), at vcm 0 | schematic | tt, ss, ff, comparator_noise |
-| power, analog plus routed logic | at most 60 uW | pending: analog alone 4.17 uW (3.30 from vdd, 0.87 from vref) | extracted array | tt, power |
-| model_sndr, model_inl, short-record rows | see the limits file | pending, the model and solver are not built | | |
-| model_agreement, logic rows | see the limits file | pending, not built | | |
+| power, analog plus routed logic at 200 kS/s | at most 60 uW | 43.3 uW (analog 4.17, logic 39.15) | extracted array, routed logic | tt, power |
+| logic_bench, failed checks around the model | 0 | 0 | RTL | logic_bench |
+| logic_reset, unknown outputs after reset in Icarus | 0 | 0 | RTL | logic_reset |
+| logic_route, routing and antenna violations | 0 | 0 | routed logic | logic_flow |
+| logic_setup, logic_hold, slow and fast Liberty with a 5% derate | at least 0 ns | 7.43 ns setup, 0.072 ns hold | routed logic | logic_flow |
+
+The model calibrates with the least-squares solver (calibration/solver.py) on its own records at
+the tester's frequency and level (doc/tester_procedure.md) and takes its parameters from block
+simulations that each run makes at its own corner and draw (doc/model.md). Offset before
+calibration is reported, -4.9 to 0.4 LSB over the nine draws.
 
 The project's own rows hold at every corner:
 
@@ -68,6 +82,10 @@ Stretch rows that only report: the comparator offset at 0.75 V is -1.9 to 10.4 m
 draws and 15 mV at most at vcm 0, and the held offset of the switches and arrays is -25 to 95 uV.
 The drawn array is 149.2 by 72.9 um (0.0109 mm2, against a 0.03 mm2 budget). Its drc, lvs and pex
 pass, and the planted fault cdac_centroid_slip is caught by lvs (`SIGNOFF PASS` for sar_cdac).
+The planted faults of signoff/sar_adc.toml are comparator_swapped_inputs (caught by
+comparator_sign), switch_drain_area (a drain area 45 times too large on the sampling switch,
+caught by model_inl) and logic_commit_early (a bank that commits after 191 bits, caught by
+logic_bench).
 
 Codes of the converter bench at tt, with the reset weights (`make convert`, the main job):
 
@@ -98,8 +116,10 @@ temperature and passives that the specification's ranges allow. Every row holds 
 ## Getting started
 
 The project needs these tools on the machine: ngspice 45 with d_cosim and Icarus support
-(ivlng), Icarus Verilog, Magic, the SKY130 PDK under `PDK_ROOT` (with the Verilog models of
-sky130_fd_sc_hd), and `signoff`, the project's sign-off command. A run of `signoff` is signed off only when its last line reads `SIGNOFF PASS`. Any other
+(ivlng), Icarus Verilog, Verilator, Magic, Yosys, OpenROAD with OpenROAD-flow-scripts under
+`FLOW_HOME`, KLayout, the SKY130 PDK under `PDK_ROOT` (with the Verilog models and Liberty of
+sky130_fd_sc_hd), Python with numpy and matplotlib (requirements.txt), and `signoff`, the
+project's sign-off command. A run of `signoff` is signed off only when its last line reads `SIGNOFF PASS`. Any other
 last line (OPEN, PARTIAL, FAIL or ERROR) is not a sign-off, and the open items stand in
 `signoff/pending`.
 
@@ -117,8 +137,10 @@ Pass the tests:
 make test
 ```
 
-`.ci/run` calls `make all` and `make test`, and then runs `signoff run` whole on
-signoff/sar_adc.toml and signoff/sar_cdac.toml side by side. While designing,
+`.ci/run` draws the array and starts `signoff run` on signoff/sar_cdac.toml, then calls
+`make all` (logic, model, array, reset weights and the routed logic) and `make test`, and runs
+`signoff run` whole on signoff/sar_adc.toml. After both runs, `make datasheet` regenerates
+doc/datasheet.md and its curves from them. While designing,
 run one bench at one corner, for example
 `signoff sim signoff/sar_adc.toml comparator --corner ss --at vcm=0.15`.
 
@@ -129,11 +151,14 @@ run one bench at one corner, for example
 | analog/ | one SPICE subcircuit a block, and the top level sar_adc.spice |
 | layout/ | the Magic script that draws sar_cdac, and the script of its picture |
 | rtl/ | synthesisable SystemVerilog, with the generated reset-weight package |
+| model/ | the real-number model of the analog core, its testbench, and the model and agreement benches |
+| calibration/ | the least-squares weight solver and a behavioural converter for its tests |
+| flow/ | the stock OpenROAD flow's configuration, constraints and checks of the routed logic |
 | cosim/ | the d_cosim wrapper of the logic |
 | benches/ | ngspice testbenches that signoff runs |
 | measure/ | the post scripts that turn bench output into figures |
-| scripts/ | setup, the reset-weight generator and the crossings runner |
+| scripts/ | setup, the reset-weight generator, the flow script, the logic benches' runner, the datasheet generators and the crossings runner |
 | signoff/ | the configurations, their locked limits and the pending list |
 | crossings/ | the corner crossings, run outside CI, and their records |
 | tests/ | unit tests, RTL testbench, test cases and planted faults |
-| doc/ | datasheet notes, design review table and design failures |
+| doc/ | datasheet, model and tester procedure, design notes, design review table and design failures |

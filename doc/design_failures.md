@@ -146,3 +146,10 @@ The activity testbench dumps at depth 2, which annotates all but one antenna dio
 
 **Gate-level codes read at the rise of dv came one conversion late.** Zero-delay flops update in no
 set order, so the testbench now reads dout 1 ns after dv rises.
+
+## Testbench steps
+
+**The analog power read 5.36 uW instead of 4.17 uW with a 2 ns step.** The converter testbenches
+were allowed a 2 ns step, which left their codes unchanged at tt and saved about a third of their time.
+The power testbench integrates the supply currents from the saved points, and at 2 ns the switching
+spikes were thinned out, so it stays at 0.5 ns.

@@ -79,3 +79,13 @@ and each decision's mean common mode.
 
 The comparator's noise is a .noise estimate, not a periodic noise analysis, and the model takes
 it as white and independent from one decision to the next.
+
+## Agreement with the transistors
+
+The agreement bench (model/agreement.py) runs the same block simulations at its corner, without the
+noise benches, and calibrates the noiseless model on a 4096-sample record at the tester's
+frequency. The load word then goes into the whole converter on transistors through tm 10
+(benches/agreement.sp, the converter testbench with sdi and tm1 driven), and the eight levels of
+the converter testbench are converted after the commit. The model converts the same levels with
+the same word and no noise, because the transient on transistors has none. max_diff_lsb is the
+largest code difference over the eight levels.
