@@ -31,9 +31,8 @@ the finding, or the part that will bring it.
      - The comparator rows run at vcm 0, 0.05, 0.15, 0.45, 0.75 and 0.8 V, and the model takes
        noise and offset at each decision's own common mode.
      - comparator and comparator_noise benches over that list. Each run of the model bench
-       simulates the comparator's offset at those points and its noise at four of them, and
-       interpolates both at each decision's mean common mode. It prints the noise used and the
-       common mode of every decision (noise_d11_mv to noise_d0_mv).
+       simulates the comparator's offset and noise at those points and interpolates them at each
+       decision's mean common mode, and prints both per decision (noise_d11_mv to noise_d0_mv).
    * - DR-3
      - With plain top-plate sampling the range is about ±1.45 V, so the top 30 codes never occur.
      - fails the specification

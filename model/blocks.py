@@ -20,10 +20,6 @@ COSIM = os.path.join(ROOT, "build", "rtl", "sar_cosim.vvp")
 COMMON_POINTS = (0.0, 0.05, 0.15, 0.45, 0.75, 0.8)
 # Each offset search also gives 0 and 0.05 V, so these runs cover every point.
 OFFSET_RUNS = (0.15, 0.45, 0.75, 0.8)
-# Noise changes slowly with common mode (0.28 to 0.21 mV at tt), so it is simulated where the
-# fine decisions sit and at the ends, and interpolated at 0.15 and 0.8 V. Each point costs
-# about half a minute, which CI pays in every model run.
-NOISE_RUNS = (0.0, 0.05, 0.45, 0.75)
 CHARGE_ORDER = 6
 SWEEP_LOW = 0.0
 SWEEP_HIGH = 1.5
@@ -158,11 +154,10 @@ def offsets(outputs):
 
 
 def noises(outputs):
-    """Input-referred noise in volts at each common-mode point, from the runs at NOISE_RUNS."""
-    if len(outputs) != len(NOISE_RUNS):
-        raise BlockError(f"expected {len(NOISE_RUNS)} noise runs, got {len(outputs)}")
-    measured = [printed_values(output, ["noise_mv"])[0] * 1e-3 for output in outputs]
-    return list(np.interp(COMMON_POINTS, NOISE_RUNS, measured))
+    """Input-referred noise in volts at each common-mode point."""
+    if len(outputs) != len(COMMON_POINTS):
+        raise BlockError(f"expected {len(COMMON_POINTS)} noise runs, got {len(outputs)}")
+    return [printed_values(output, ["noise_mv"])[0] * 1e-3 for output in outputs]
 
 
 def run_all(folder, header, netlist, vref, noise=True):
@@ -175,7 +170,7 @@ def run_all(folder, header, netlist, vref, noise=True):
                                vcm=common)[1] for common in OFFSET_RUNS]
     if noise:
         noise_outputs = [simulate(f"noise_{common}", "benches/comparator_noise.sp", folder, header, netlist,
-                                  vcm=common)[1] for common in NOISE_RUNS]
+                                  vcm=common)[1] for common in COMMON_POINTS]
     return {
         "cdac": cdac,
         "charge": charge,

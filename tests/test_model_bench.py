@@ -140,13 +140,3 @@ def test_run_settings_must_be_given(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_TEMP")
     with pytest.raises(BenchError):
         run_environment()
-
-
-def test_noise_is_interpolated_between_its_runs():
-    outputs = [f"noise_mv = {value}\n" for value in (0.30, 0.28, 0.24, 0.20)]
-    values = blocks.noises(outputs)
-    assert values == pytest.approx([0.30e-3, 0.28e-3, 0.27e-3, 0.24e-3, 0.20e-3, 0.20e-3])
-    with pytest.raises(blocks.BlockError):
-        blocks.noises(outputs[:3])
-    with pytest.raises(Exception):
-        blocks.noises(["noise_mv = high\n"] * 4)

@@ -46,7 +46,7 @@ comparator's benches at 0, 0.05, 0.15, 0.45, 0.75 and 0.8 V, and n is a seeded G
 | Vinj | weights | half the held offset on each side |
 | Qnl(V) | topplate_charge | charge of the p plate against its voltage in hold, less its straight line, fitted by a sixth-order polynomial over 0 to 1.5 V and used for both plates |
 | Vos(Vcm) | comparator_offset | offset searches at 0.15, 0.45, 0.75 and 0.8 V, each of which also gives 0 and 0.05 V |
-| sigma(Vcm) | comparator_noise | the labelled .noise estimate with the latch and integrating kT/C terms, simulated at 0, 0.05, 0.45 and 0.75 V and interpolated at 0.15 and 0.8 V |
+| sigma(Vcm) | comparator_noise | the labelled .noise estimate with the latch and integrating kT/C terms, at each point |
 
 Each run of the model bench simulates these decks itself with the run's header, so the same
 mismatch sample that signoff draws for the run sets the array, the switch and the comparator.
