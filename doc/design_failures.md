@@ -153,3 +153,9 @@ set order, so the testbench now reads dout 1 ns after dv rises.
 were allowed a 2 ns step, which left their codes unchanged at tt and saved about a third of their time.
 The power testbench integrates the supply currents from the saved points, and at 2 ns the switching
 spikes were thinned out, so it stays at 0.5 ns.
+
+## CI
+
+**`make -j 3 all` broke the flow.** The jobserver reached the flow's own make through MAKEFLAGS, and
+its floorplan step stopped with "No rule to make target 2_1_floorplan.sdc". CI builds with a plain
+`make all`, and the whole run took 36 minutes on 8 cores (clean clone of 6580bd7).
