@@ -181,11 +181,11 @@ def main():
         "density_lowest_code": int(density.min()),
         "density_highest_code": int(density.max()),
         "score_length": SCORE_LENGTH,
-        "calibration_lengths": len(CALIBRATION_LENGTHS),
         "topplate_share_pct": 100 * max(parameters["cdac"][side]["share"] for side in "pn"),
         "hold_gain": parameters["cdac"]["gain"],
     })
-    for length, fit in zip(CALIBRATION_LENGTHS, fits):
+    for number, (length, fit) in enumerate(zip(CALIBRATION_LENGTHS, fits), start=1):
+        figures[f"calibration_{number}_length"] = length
         figures[f"calibration_{length}_residual_lsb"] = fit.residual_lsb
     for decision, sigma, common in sorted(noise, reverse=True):
         figures[f"noise_d{decision}_mv"] = sigma * 1e3
