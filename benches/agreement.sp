@@ -32,19 +32,20 @@ xrtm1 tm1_src tm1 0 sky130_fd_pr__res_high_po_5p73 l=1
 xrtm0 0 tm0 0 sky130_fd_pr__res_high_po_5p73 l=1
 xrsdi sdi_src sdi 0 sky130_fd_pr__res_high_po_5p73 l=1
 
-* Conversion j runs from 2.125 + 5 j us. Conversions 0 to 10 cover reset and the load, and
-* conversions 11 to 18 convert the levels, each applied 0.1 us into its sampling phase.
+* Conversion j runs from 2.125 + 5 j us. Conversions 0 to 9 cover reset and the load; the bank
+* takes the word where conversion 10 begins, and conversions 10 to 17 convert the levels, each
+* applied 0.1 us into its sampling phase.
 * Differential levels in volts, as in the converter testbench:
 * -1.470 -1.083 -0.612 -0.147 0.038 0.527 0.951 1.470
 .param d1=-1.470 d2=-1.083 d3=-0.612 d4=-0.147 d5=0.038 d6=0.527 d7=0.951 d8=1.470
-vip_src ip_src 0 pwl(0 {vcm+d1/2} 62.220u {vcm+d1/2} 62.230u {vcm+d2/2} 67.220u {vcm+d2/2}
-+ 67.230u {vcm+d3/2} 72.220u {vcm+d3/2} 72.230u {vcm+d4/2} 77.220u {vcm+d4/2} 77.230u {vcm+d5/2}
-+ 82.220u {vcm+d5/2} 82.230u {vcm+d6/2} 87.220u {vcm+d6/2} 87.230u {vcm+d7/2} 92.220u {vcm+d7/2}
-+ 92.230u {vcm+d8/2})
-vin_src in_src 0 pwl(0 {vcm-d1/2} 62.220u {vcm-d1/2} 62.230u {vcm-d2/2} 67.220u {vcm-d2/2}
-+ 67.230u {vcm-d3/2} 72.220u {vcm-d3/2} 72.230u {vcm-d4/2} 77.220u {vcm-d4/2} 77.230u {vcm-d5/2}
-+ 82.220u {vcm-d5/2} 82.230u {vcm-d6/2} 87.220u {vcm-d6/2} 87.230u {vcm-d7/2} 92.220u {vcm-d7/2}
-+ 92.230u {vcm-d8/2})
+vip_src ip_src 0 pwl(0 {vcm+d1/2} 57.220u {vcm+d1/2} 57.230u {vcm+d2/2} 62.220u {vcm+d2/2}
++ 62.230u {vcm+d3/2} 67.220u {vcm+d3/2} 67.230u {vcm+d4/2} 72.220u {vcm+d4/2} 72.230u {vcm+d5/2}
++ 77.220u {vcm+d5/2} 77.230u {vcm+d6/2} 82.220u {vcm+d6/2} 82.230u {vcm+d7/2} 87.220u {vcm+d7/2}
++ 87.230u {vcm+d8/2})
+vin_src in_src 0 pwl(0 {vcm-d1/2} 57.220u {vcm-d1/2} 57.230u {vcm-d2/2} 62.220u {vcm-d2/2}
++ 62.230u {vcm-d3/2} 67.220u {vcm-d3/2} 67.230u {vcm-d4/2} 72.220u {vcm-d4/2} 72.230u {vcm-d5/2}
++ 77.220u {vcm-d5/2} 77.230u {vcm-d6/2} 82.220u {vcm-d6/2} 82.230u {vcm-d7/2} 87.220u {vcm-d7/2}
++ 87.230u {vcm-d8/2})
 xrip ip_src vip 0 sky130_fd_pr__res_high_po_1p41 l=1
 xrin in_src vin 0 sky130_fd_pr__res_high_po_1p41 l=1
 
@@ -65,13 +66,18 @@ cl0 dout0 0 50f
 cldv dv 0 50f
 clsdo sdo 0 50f
 
+* Gear integration: in `signoff sim signoff/sar_adc.toml agreement --corner tt` it gave the same
+* eight codes as the trapezoidal rule with 26% fewer time points (135083 against 182834 over
+* 92.5 us). This run is the longest of the sign-off.
+.option method=gear
+
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(ip_src) v(in_src) v(vref_src) v(vdd) v(dv) v(xadc.smp) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5)
 + v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-tran 2n 97.5u
+tran 2n 92.5u
 wrdata agreement.txt v(ip_src) v(in_src) v(vref_src) v(vdd) v(dv) v(xadc.smp) v(dout9) v(dout8) v(dout7)
 + v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 quit

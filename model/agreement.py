@@ -14,7 +14,7 @@ from model.bench import (BenchError, CALIBRATION_FREQUENCY, CALIBRATION_LEVEL, C
 
 # the converter testbench's levels, and where the testbench converts them
 LEVELS = (-1.470, -1.083, -0.612, -0.147, 0.038, 0.527, 0.951, 1.470)
-FIRST_LEVEL_CONVERSION = 11
+FIRST_LEVEL_CONVERSION = 10
 
 LOAD_START_US = 2.25
 BIT_US = 0.25

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -25,6 +26,10 @@ SWEEP_LOW = 0.0
 SWEEP_HIGH = 1.5
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
+# The block simulations of one run are independent, so they run side by side, each ngspice on one
+# thread in a folder of its own. A fixed count, so that the load on the machine does not depend on it.
+BLOCK_WORKERS = 6
 
 
 class BlockError(MeasureError):
@@ -160,17 +165,33 @@ def noises(outputs):
     return [printed_values(output, ["noise_mv"])[0] * 1e-3 for output in outputs]
 
 
+def side_by_side(jobs, workers=BLOCK_WORKERS):
+    """Run each job (a function of no arguments) and return their results in order.
+
+    The longest come first, as listed. Every job runs to its end; the first error, in list order,
+    is raised once all have ended, so that no simulation is left running behind a failed one.
+    """
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(job) for job in jobs]
+    return [future.result() for future in futures]
+
+
 def run_all(folder, header, netlist, vref, noise=True):
     """Every block simulation, then the model's parameters. Without noise the noise benches are skipped."""
-    _, output = simulate("weights", "benches/weights.sp", folder, header, netlist)
-    cdac = array(output, vref)
-    where, _ = simulate("topplate", "benches/topplate_charge.sp", folder, header, netlist)
-    charge = topplate(where)
-    offset_outputs = [simulate(f"offset_{common}", "benches/comparator_offset.sp", folder, header, netlist,
-                               vcm=common)[1] for common in OFFSET_RUNS]
+    def run(name, deck, vcm=None):
+        return lambda: simulate(name, deck, folder, header, netlist, vcm=vcm)
+
+    # the longest first: the weights bench and the noise searches
+    jobs = [run("weights", "benches/weights.sp")]
     if noise:
-        noise_outputs = [simulate(f"noise_{common}", "benches/comparator_noise.sp", folder, header, netlist,
-                                  vcm=common)[1] for common in COMMON_POINTS]
+        jobs += [run(f"noise_{common}", "benches/comparator_noise.sp", common) for common in COMMON_POINTS]
+    jobs += [run(f"offset_{common}", "benches/comparator_offset.sp", common) for common in OFFSET_RUNS]
+    jobs += [run("topplate", "benches/topplate_charge.sp")]
+    results = side_by_side(jobs)
+    cdac = array(results[0][1], vref)
+    noise_outputs = [output for _, output in results[1:1 + len(COMMON_POINTS)]] if noise else []
+    offset_outputs = [output for _, output in results[-1 - len(OFFSET_RUNS):-1]]
+    charge = topplate(results[-1][0])
     return {
         "cdac": cdac,
         "charge": charge,

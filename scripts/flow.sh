@@ -14,6 +14,9 @@ work=$root/build/flow
 rm -rf "$work"
 mkdir -p "$work"
 
+# The flow's make runs its steps in order: a jobserver from a parallel make above it (MAKEFLAGS)
+# would run them side by side, which its Makefile does not allow for.
+unset MAKEFLAGS MFLAGS
 start=$(date +%s)
 if ! make -C "$work" -f "$FLOW_HOME/Makefile" \
     DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \

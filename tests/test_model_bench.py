@@ -140,3 +140,41 @@ def test_run_settings_must_be_given(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_TEMP")
     with pytest.raises(BenchError):
         run_environment()
+
+
+def test_block_simulations_side_by_side_keep_their_order():
+    import threading
+    import time
+    started = []
+    lock = threading.Lock()
+
+    def job(value, pause):
+        def run():
+            with lock:
+                started.append(value)
+            time.sleep(pause)
+            return value
+        return run
+
+    # the first job is the slowest, so a result list in finishing order would differ
+    assert blocks.side_by_side([job(1, 0.2), job(2, 0.0), job(3, 0.1)], workers=3) == [1, 2, 3]
+    assert sorted(started) == [1, 2, 3]
+
+
+def test_block_simulation_error_is_raised_after_every_job_ends():
+    ended = []
+
+    def fails(message):
+        def run():
+            raise blocks.BlockError(message)
+        return run
+
+    def ends(value):
+        def run():
+            ended.append(value)
+            return value
+        return run
+
+    with pytest.raises(blocks.BlockError, match="first"):
+        blocks.side_by_side([ends(1), fails("first"), fails("second"), ends(2)], workers=2)
+    assert sorted(ended) == [1, 2]

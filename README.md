@@ -138,8 +138,8 @@ make test
 ```
 
 `.ci/run` draws the array and starts `signoff run` on signoff/sar_cdac.toml, then calls
-`make all` (logic, model, array, reset weights and the routed logic) and `make test`, and runs
-`signoff run` whole on signoff/sar_adc.toml. After both runs, `make datasheet` regenerates
+`make -j 4 all test` (logic, model, array, reset weights, the routed logic, and the tests beside
+them), and runs `signoff run` whole on signoff/sar_adc.toml. After both runs, `make datasheet` regenerates
 doc/datasheet.md and its curves from them. While designing,
 run one bench at one corner, for example
 `signoff sim signoff/sar_adc.toml comparator --corner ss --at vcm=0.15`.

@@ -157,5 +157,16 @@ spikes were thinned out, so it stays at 0.5 ns.
 ## CI
 
 **`make -j 3 all` broke the flow.** The jobserver reached the flow's own make through MAKEFLAGS, and
-its floorplan step stopped with "No rule to make target 2_1_floorplan.sdc". CI builds with a plain
-`make all`, and the whole run took 36 minutes on 8 cores (clean clone of 6580bd7).
+its floorplan step stopped with "No rule to make target 2_1_floorplan.sdc". scripts/flow.sh now
+clears MAKEFLAGS before it calls the flow, so the flow's steps run in order under `make -j 4 all`.
+
+**CI took 36.9 minutes against 30.** A clean-clone run of eafaa1e on 8 cores spent 5.0 minutes
+building and testing in series, 22.4 in the spec check and 9.6 in the planted faults. The spec
+check waited on the agreement bench (11.4 to 13.0 minutes a corner, started at 9.3 minutes behind
+the twelve model runs), and the faults on the model bench at two cores a fault, whose three runs
+went in two waves of about 5 minutes; inside each model run the six noise searches took 3.4 of
+its 4.8 minutes one after the other. Fixes: the block simulations of a model or agreement run go
+side by side, six at a time (the same figures at tt and its three draws); the agreement bench
+converts its levels from conversion 10, the first after the commit, and integrates with Gear
+(92.5 us instead of 97.5 us of transient, the same codes at tt); the build, the flow and the
+tests run under `make -j 4`.

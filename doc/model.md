@@ -51,7 +51,8 @@ comparator's benches at 0, 0.05, 0.15, 0.45, 0.75 and 0.8 V, and n is a seeded G
 Each run of the model bench simulates these decks itself with the run's header, so the same
 mismatch sample that signoff draws for the run sets the array, the switch and the comparator.
 The array is the extracted netlist that signoff passes to the run. The schematic blocks are read
-from analog/, as the deck benches read them.
+from analog/, as the deck benches read them. The block simulations of a run are independent, so
+they run side by side, six at a time, each ngspice on one thread in its own folder.
 
 ## Records
 
@@ -86,6 +87,6 @@ The agreement bench (model/agreement.py) runs the same block simulations at its 
 noise benches, and calibrates the noiseless model on a 4096-sample record at the tester's
 frequency. The load word then goes into the whole converter on transistors through tm 10
 (benches/agreement.sp, the converter testbench with sdi and tm1 driven), and the eight levels of
-the converter testbench are converted after the commit. The model converts the same levels with
+the converter testbench are converted from conversion 10, the first after the commit. The model converts the same levels with
 the same word and no noise, because the transient on transistors has none. max_diff_lsb is the
 largest code difference over the eight levels.
