@@ -3,7 +3,8 @@
 import os
 import re
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
+import time
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 
 import numpy as np
 
@@ -28,8 +29,11 @@ SWEEP_HIGH = 1.5
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 # The block simulations of one run are independent, so they run side by side, each ngspice on one
-# thread in a folder of its own. A fixed count, so that the load on the machine does not depend on it.
+# thread in a folder of its own: one always, and up to six while the machine has idle cores. When
+# signoff already keeps every core busy with other runs they go one after another, as more would
+# only share the same cores.
 BLOCK_WORKERS = 6
+POLL_SECONDS = 0.5
 
 
 class BlockError(MeasureError):
@@ -165,14 +169,37 @@ def noises(outputs):
     return [printed_values(output, ["noise_mv"])[0] * 1e-3 for output in outputs]
 
 
-def side_by_side(jobs, workers=BLOCK_WORKERS):
+def idle_cores(path="/proc/loadavg"):
+    """Cores of this process's set that no runnable task holds now, from /proc/loadavg.
+
+    The count of runnable tasks includes the reader itself. Where it can't be read, no core counts
+    as idle, so the simulations go one after another; that changes their time, never their results.
+    """
+    try:
+        with open(path) as handle:
+            running = int(handle.read().split()[3].split("/")[0])
+    except (OSError, ValueError, IndexError):
+        return 0
+    return len(os.sched_getaffinity(0)) - (running - 1)
+
+
+def side_by_side(jobs, workers=BLOCK_WORKERS, idle=idle_cores, poll=POLL_SECONDS):
     """Run each job (a function of no arguments) and return their results in order.
 
-    The longest come first, as listed. Every job runs to its end; the first error, in list order,
-    is raised once all have ended, so that no simulation is left running behind a failed one.
+    One job runs at all times; another starts only while idle() finds a free core, one at each
+    poll, and never more than workers at once. Jobs start in list order, so the longest come
+    first. Every job runs to its end; the first error, in list order, is raised once all have
+    ended, so that no simulation is left running behind a failed one.
     """
+    futures = []
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(job) for job in jobs]
+        running = set()
+        for job in jobs:
+            while running and (len(running) >= workers or idle() <= 0):
+                running = wait(running, timeout=poll, return_when=FIRST_COMPLETED).not_done
+            futures.append(pool.submit(job))
+            running.add(futures[-1])
+            time.sleep(poll / 10)  # lets the new simulation show as runnable before the next count
     return [future.result() for future in futures]
 
 

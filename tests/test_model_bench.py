@@ -157,7 +157,8 @@ def test_block_simulations_side_by_side_keep_their_order():
         return run
 
     # the first job is the slowest, so a result list in finishing order would differ
-    assert blocks.side_by_side([job(1, 0.2), job(2, 0.0), job(3, 0.1)], workers=3) == [1, 2, 3]
+    assert blocks.side_by_side([job(1, 0.2), job(2, 0.0), job(3, 0.1)], workers=3, idle=lambda: 8,
+                               poll=0.01) == [1, 2, 3]
     assert sorted(started) == [1, 2, 3]
 
 
@@ -176,5 +177,53 @@ def test_block_simulation_error_is_raised_after_every_job_ends():
         return run
 
     with pytest.raises(blocks.BlockError, match="first"):
-        blocks.side_by_side([ends(1), fails("first"), fails("second"), ends(2)], workers=2)
+        blocks.side_by_side([ends(1), fails("first"), fails("second"), ends(2)], workers=2, idle=lambda: 8,
+                            poll=0.01)
     assert sorted(ended) == [1, 2]
+
+
+def most_at_once(workers, idle):
+    """The largest number of jobs that side_by_side ran at the same time."""
+    import threading
+    import time
+    lock = threading.Lock()
+    state = {"now": 0, "most": 0}
+
+    def job():
+        with lock:
+            state["now"] += 1
+            state["most"] = max(state["most"], state["now"])
+        time.sleep(0.05)
+        with lock:
+            state["now"] -= 1
+        return True
+
+    assert blocks.side_by_side([job] * 6, workers=workers, idle=idle, poll=0.01) == [True] * 6
+    return state["most"]
+
+
+def test_block_simulations_go_one_at_a_time_on_a_busy_machine():
+    assert most_at_once(6, lambda: 0) == 1
+    assert most_at_once(6, lambda: -3) == 1
+
+
+def test_block_simulations_spread_over_idle_cores_up_to_the_workers():
+    assert most_at_once(3, lambda: 8) == 3
+    assert most_at_once(6, lambda: 8) == 6
+
+
+@pytest.mark.parametrize("text, idle", [
+    ("0.50 0.40 0.30 3/192 1234\n", 6),   # the reader and two others runnable on 8 cores
+    ("9.00 8.00 7.00 12/300 99\n", -3),
+    ("garbled\n", 0),
+    ("", 0),
+])
+def test_idle_cores_from_the_runnable_count(monkeypatch, tmp_path, text, idle):
+    monkeypatch.setattr(blocks.os, "sched_getaffinity", lambda pid: set(range(8)))
+    path = tmp_path / "loadavg"
+    path.write_text(text)
+    assert blocks.idle_cores(str(path)) == idle
+
+
+def test_idle_cores_unreadable_counts_none(tmp_path):
+    assert blocks.idle_cores(str(tmp_path / "missing")) == 0

@@ -166,7 +166,10 @@ check waited on the agreement bench (11.4 to 13.0 minutes a corner, started at 9
 the twelve model runs), and the faults on the model bench at two cores a fault, whose three runs
 went in two waves of about 5 minutes; inside each model run the six noise searches took 3.4 of
 its 4.8 minutes one after the other. Fixes: the block simulations of a model or agreement run go
-side by side, six at a time (the same figures at tt and its three draws); the agreement bench
-converts its levels from conversion 10, the first after the commit, and integrates with Gear
-(92.5 us instead of 97.5 us of transient, the same codes at tt); the build, the flow and the
-tests run under `make -j 4`.
+side by side, up to six at a time while the machine has idle cores (the same figures at tt and its
+three draws). Six at a time whatever the load made CI 26.8 minutes (clean clone of cea197a): the
+faults took 3.0 minutes, but the first eight model runs, 48 simulations on 8 cores, ran slower and
+the agreement bench started at 10.6 minutes instead of 9.3. The agreement bench converts its
+levels from conversion 10, the first after the commit, and integrates with Gear (92.5 us instead
+of 97.5 us of transient, the same codes at tt, 8.6 to 9.4 minutes a corner); the build, the flow
+and the tests run under `make -j 4` (3.6 minutes).

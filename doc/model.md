@@ -52,7 +52,8 @@ Each run of the model bench simulates these decks itself with the run's header, 
 mismatch sample that signoff draws for the run sets the array, the switch and the comparator.
 The array is the extracted netlist that signoff passes to the run. The schematic blocks are read
 from analog/, as the deck benches read them. The block simulations of a run are independent, so
-they run side by side, six at a time, each ngspice on one thread in its own folder.
+they run side by side, each ngspice on one thread in its own folder: one always, and up to six
+while the machine has idle cores.
 
 ## Records
 
