@@ -31,9 +31,9 @@ belong to the co-simulated logic, so no ideal element stands between two analog 
 
 ## Results
 
-The figures below come from `signoff run signoff/sar_adc.toml -j 6` and
-`signoff run signoff/sar_cdac.toml -j 2` on this tree, the runs that `.ci/run` makes, except the
-power row, which is `signoff sim signoff/sar_adc.toml power --corner tt`. Every block is on
+The figures below come from `signoff run signoff/sar_adc.toml -j 8` and
+`signoff run signoff/sar_cdac.toml -j 1` as `.ci/run` makes them, on a clean clone of e1fc8f5
+with an empty HOME (26.0 minutes on 8 cores; both end SIGNOFF PASS). Every block is on
 transistors with junction areas. The CDAC is drawn (layout/sar_cdac.tcl), and every bench that
 holds the array simulates its capacitance-only extraction, so the column "netlist" says
 "extracted array" there. The other blocks are schematics with estimated wire loads. signoff's own
@@ -139,9 +139,10 @@ make test
 
 `.ci/run` draws the array and starts `signoff run` on signoff/sar_cdac.toml, then calls
 `make -j 4 all test` (logic, model, array, reset weights, the routed logic, and the tests beside
-them), and runs `signoff run` whole on signoff/sar_adc.toml. After both runs, `make datasheet` regenerates
-doc/datasheet.md and its curves from them. While designing,
-run one bench at one corner, for example
+them), and runs `signoff run` whole on signoff/sar_adc.toml. On 8 cores a clean clone took 26.0
+minutes (e1fc8f5): 4.3 to build and test, 18.9 for the spec check and 2.7 for the planted faults.
+After both runs, `make datasheet` regenerates doc/datasheet.md and its curves from them. While
+designing, run one bench at one corner, for example
 `signoff sim signoff/sar_adc.toml comparator --corner ss --at vcm=0.15`.
 
 ## Layout of the tree
