@@ -174,4 +174,6 @@ levels from conversion 10, the first after the commit, and integrates with Gear 
 of 97.5 us of transient, the same codes at tt, 8.6 to 9.4 minutes a corner); the build, the flow
 and the tests run under `make -j 4` (3.6 minutes). With an extra block simulation started only
 while a core is idle, a clean clone of e1fc8f5 took 26.0 minutes: 4.3 to build and test, 18.9 for
-the spec check (the agreement bench from 9.7 to 18.9 minutes) and 2.7 for the faults.
+the spec check (the agreement bench from 9.7 to 18.9 minutes) and 2.7 for the faults. A clean
+clone of 503025d, with only documents changed, took 28.5 minutes: the same work took 187 CPU
+minutes against 169, and the agreement bench started at 11.1 minutes.
