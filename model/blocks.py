@@ -205,20 +205,19 @@ def side_by_side(jobs, workers=BLOCK_WORKERS, idle=idle_cores, poll=POLL_SECONDS
 
 def run_all(folder, header, netlist, vref, noise=True):
     """Every block simulation, then the model's parameters. Without noise the noise benches are skipped."""
-    def run(name, deck, vcm=None):
-        return lambda: simulate(name, deck, folder, header, netlist, vcm=vcm)
-
     # the longest first: the weights bench and the noise searches
-    jobs = [run("weights", "benches/weights.sp")]
+    decks = [("weights", "benches/weights.sp", None)]
     if noise:
-        jobs += [run(f"noise_{common}", "benches/comparator_noise.sp", common) for common in COMMON_POINTS]
-    jobs += [run(f"offset_{common}", "benches/comparator_offset.sp", common) for common in OFFSET_RUNS]
-    jobs += [run("topplate", "benches/topplate_charge.sp")]
-    results = side_by_side(jobs)
-    cdac = array(results[0][1], vref)
-    noise_outputs = [output for _, output in results[1:1 + len(COMMON_POINTS)]] if noise else []
-    offset_outputs = [output for _, output in results[-1 - len(OFFSET_RUNS):-1]]
-    charge = topplate(results[-1][0])
+        decks += [(f"noise_{common}", "benches/comparator_noise.sp", common) for common in COMMON_POINTS]
+    decks += [(f"offset_{common}", "benches/comparator_offset.sp", common) for common in OFFSET_RUNS]
+    decks += [("topplate", "benches/topplate_charge.sp", None)]
+    jobs = [lambda name=name, deck=deck, vcm=vcm: simulate(name, deck, folder, header, netlist, vcm=vcm)
+            for name, deck, vcm in decks]
+    done = dict(zip((name for name, _, _ in decks), side_by_side(jobs)))
+    cdac = array(done["weights"][1], vref)
+    charge = topplate(done["topplate"][0])
+    offset_outputs = [done[f"offset_{common}"][1] for common in OFFSET_RUNS]
+    noise_outputs = [done[f"noise_{common}"][1] for common in COMMON_POINTS] if noise else []
     return {
         "cdac": cdac,
         "charge": charge,

@@ -1,4 +1,6 @@
 import math
+import threading
+import time
 
 import numpy as np
 import pytest
@@ -143,8 +145,6 @@ def test_run_settings_must_be_given(monkeypatch, tmp_path):
 
 
 def test_block_simulations_side_by_side_keep_their_order():
-    import threading
-    import time
     started = []
     lock = threading.Lock()
 
@@ -184,8 +184,6 @@ def test_block_simulation_error_is_raised_after_every_job_ends():
 
 def most_at_once(workers, idle):
     """The largest number of jobs that side_by_side ran at the same time."""
-    import threading
-    import time
     lock = threading.Lock()
     state = {"now": 0, "most": 0}
 
@@ -227,3 +225,29 @@ def test_idle_cores_from_the_runnable_count(monkeypatch, tmp_path, text, idle):
 
 def test_idle_cores_unreadable_counts_none(tmp_path):
     assert blocks.idle_cores(str(tmp_path / "missing")) == 0
+
+
+@pytest.mark.parametrize("noise", [True, False])
+def test_each_block_result_goes_to_its_own_parameter(monkeypatch, noise):
+    ran = []
+
+    def simulate(name, deck, folder, header, netlist, vcm=None):
+        ran.append((name, deck, vcm))
+        return f"where_{name}", f"out_{name}"
+
+    monkeypatch.setattr(blocks, "simulate", simulate)
+    monkeypatch.setattr(blocks, "array", lambda output, vref: output)
+    monkeypatch.setattr(blocks, "topplate", lambda where: where)
+    monkeypatch.setattr(blocks, "offsets", lambda outputs: outputs)
+    monkeypatch.setattr(blocks, "noises", lambda outputs: outputs)
+    found = blocks.run_all("folder", "header", "netlist", 1.5, noise=noise)
+    assert found["cdac"] == "out_weights"
+    assert found["charge"] == "where_topplate"
+    assert found["offset"] == [f"out_offset_{common}" for common in blocks.OFFSET_RUNS]
+    if noise:
+        assert found["noise"] == [f"out_noise_{common}" for common in blocks.COMMON_POINTS]
+        assert ("noise_0.05", "benches/comparator_noise.sp", 0.05) in ran
+    else:
+        assert found["noise"] == [0.0] * len(blocks.COMMON_POINTS)
+        assert not any(name.startswith("noise") for name, _, _ in ran)
+    assert ("offset_0.8", "benches/comparator_offset.sp", 0.8) in ran
