@@ -141,8 +141,10 @@ make test
 `make -j 4 all test` (logic, model, array, reset weights, the routed logic, and the tests beside
 them), and runs `signoff run` whole on signoff/sar_adc.toml. On 8 cores a clean clone took 26.0
 minutes (e1fc8f5): 4.3 to build and test, 18.9 for the spec check and 2.7 for the planted faults.
-A second clean clone, of 503025d, which changed only these notes, took 28.5 minutes with the same
-figures (21.7 for the spec check); the agreement bench, about 9 to 10 minutes a corner, sets it.
+Later clean clones took 28.5 minutes (503025d, notes only) and 29.3 minutes (9ba3783, block
+results taken by name) with the same figures, as the same work took 184 to 187 CPU minutes against
+169; the agreement bench, 8.5 to 11.7 minutes a corner, sets the spec check, and the margin under
+30 minutes is small.
 After both runs, `make datasheet` regenerates doc/datasheet.md and its curves from them. While
 designing, run one bench at one corner, for example
 `signoff sim signoff/sar_adc.toml comparator --corner ss --at vcm=0.15`.

@@ -176,4 +176,6 @@ and the tests run under `make -j 4` (3.6 minutes). With an extra block simulatio
 while a core is idle, a clean clone of e1fc8f5 took 26.0 minutes: 4.3 to build and test, 18.9 for
 the spec check (the agreement bench from 9.7 to 18.9 minutes) and 2.7 for the faults. A clean
 clone of 503025d, with only documents changed, took 28.5 minutes: the same work took 187 CPU
-minutes against 169, and the agreement bench started at 11.1 minutes.
+minutes against 169, and the agreement bench started at 11.1 minutes. A clean clone of 9ba3783
+took 29.3 minutes (184 CPU minutes; spec 22.2, faults 2.7), with the agreement bench at 10.5 to
+11.7 minutes a corner.
