@@ -9,6 +9,7 @@ RTL := rtl/sar_weights_pkg.sv rtl/sar_logic.sv
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 KIT_MODELS := $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 CIRCUITS := $(wildcard analog/*.spice)
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
 .PHONY: all rtl model logic weights layout extract png test convert signoff datasheet crossings clean flow
 
@@ -36,29 +37,33 @@ logic:
 	$(PYTHON) scripts/logic_sim.py reset
 	$(PYTHON) scripts/logic_sim.py model
 
-# reset weights from a tt simulation of the loaded array; signoff compares them with rtl/
+# reset weights from a tt simulation of the loaded array, with every drawn block as extracted;
+# signoff compares them with rtl/
+BLOCKS := sar_cdac sar_comparator sar_bootstrap sar_dac_driver sar_range_driver
+BLOCK_NETLISTS := $(foreach block,$(BLOCKS),$(if $(filter $(block),$(DRAWN)),build/extracted/$(block).spice,analog/$(block).spice))
+
 weights: build/weights/sar_weights_pkg.sv
 
-build/weights/sar_weights_pkg.sv: scripts/gen_weights.py benches/weights.sp measure/weights.py $(CIRCUITS) \
-		build/extracted/sar_cdac.spice
+build/weights/sar_weights_pkg.sv: scripts/gen_weights.py benches/weights.sp measure/weights.py model/blocks.py \
+		$(CIRCUITS) $(BLOCK_NETLISTS)
 	mkdir -p $(dir $@)
-	$(PYTHON) scripts/gen_weights.py --cdac build/extracted/sar_cdac.spice --out $@
+	$(PYTHON) scripts/gen_weights.py --cells $(BLOCK_NETLISTS) --out $@
 
-# the drawn CDAC, from its Magic script; magic gets no stdin so that a script error ends the run
-layout: build/layout/sar_cdac.gds
+# the drawn blocks, each from its Magic script; magic gets no stdin so that a script error ends the run
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/sar_cdac.gds: layout/sar_cdac.tcl
+build/layout/%.gds: layout/%.tcl
 	mkdir -p $(dir $@)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< \
-		< /dev/null > build/layout/magic.log 2>&1
-	test -s $@ || { tail -n 20 build/layout/magic.log; exit 1; }
+		< /dev/null > build/layout/$*.log 2>&1
+	test -s $@ || { tail -n 20 build/layout/$*.log; exit 1; }
 
-# capacitance-only extraction of the drawn array, as the converter benches simulate it
-extract: build/extracted/sar_cdac.spice
+# capacitance-only extraction of each drawn block, as the converter benches simulate it
+extract: $(DRAWN:%=build/extracted/%.spice)
 
-build/extracted/sar_cdac.spice: build/layout/sar_cdac.gds analog/sar_cdac.spice signoff/sar_cdac.toml
-	signoff extract signoff/sar_cdac.toml sar_cdac
+build/extracted/%.spice: build/layout/%.gds analog/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $*
 	test -s $@
 
 # the logic routed by the stock ORFS flow, which the logic_flow and power benches read

@@ -1,5 +1,7 @@
 * sar_adc: 10-bit 200 kS/s differential SAR ADC, top level with co-simulated logic
 
+.include sar_wires.spice
+
 .subckt sar_adc vip vin vref clk rst_n tm1 tm0 sdi dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2
 + dout1 dout0 dv sdo vdd vss
 
@@ -110,12 +112,8 @@ xbuf_dout0 dout0_l vss vss vdd vdd dout0 sky130_fd_sc_hd__buf_2
 xbuf_dv dv_l vss vss vdd vdd dv sky130_fd_sc_hd__buf_2
 xbuf_sdo sdo_l vss vss vdd vdd sdo sky130_fd_sc_hd__buf_2
 
-* logic wiring, estimate
-cw_clkc clkc vss 10f
-cw_smp smp vss 10f
-cw_smp_b smp_b vss 10f
-cw_outp outp vss 2f
-cw_outn outn vss 2f
+* wires between the blocks, estimates
+xwires top_p top_n mid_p mid_n clkc smp smp_b outp outn vss sar_wires
 
 .ends sar_adc
 

@@ -5,6 +5,7 @@
 .include analog/sar_range_driver.spice
 .include analog/sar_bootstrap.spice
 .include analog/sar_comparator.spice
+.include analog/sar_wires.spice
 
 * Tight tolerances, because the bend is read in tenths of a millivolt on floating nodes.
 .options reltol=1e-5 abstol=1e-14 vntol=1e-7 chgtol=1e-17
@@ -72,6 +73,9 @@ xswitchn inn inp top_n mid_n vref smp smp_b vdd 0 sar_bootstrap
 xcomparator top_p top_n clkc outp outn vdd 0 sar_comparator
 xloadp outp 0 0 vdd vdd nextp sky130_fd_sc_hd__buf_2
 xloadn outn 0 0 vdd vdd nextn sky130_fd_sc_hd__buf_2
+
+* wires between the blocks, estimates
+xwires top_p top_n mid_p mid_n clkc smp smp_b outp outn 0 sar_wires
 
 .control
 save top_p top_n

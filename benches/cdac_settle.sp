@@ -5,6 +5,7 @@
 .include analog/sar_range_driver.spice
 .include analog/sar_bootstrap.spice
 .include analog/sar_comparator.spice
+.include analog/sar_wires.spice
 
 * Tight tolerances, because the settling error is read in microvolts on floating
 * nodes.
@@ -99,6 +100,9 @@ xcomparator top_p top_n clkc outp outn vdd 0 sar_comparator
 xloadp outp 0 0 vdd vdd nextp sky130_fd_sc_hd__buf_2
 xloadn outn 0 0 vdd vdd nextn sky130_fd_sc_hd__buf_2
 
+* wires between the blocks, estimates
+xwires top_p top_n mid_p mid_n clkc smp smp_b outp outn 0 sar_wires
+
 .control
 tran 0.1n 5625n
 let difference = v(top_p) - v(top_n)
@@ -120,6 +124,11 @@ let target = settled - droop * 375n
 let settle_mv = 1000 * abs(early - target)
 let step_mv = 1000 * (before - target)
 let droop_mv_per_us = droop * 1e-3
+
+* settling error in LSB of the output
+* The held difference of the full-scale input is 512 LSB of the output at the top plates, so it
+* carries the hold gain of this corner's array.
+let settle_lsb = 512 * settle_mv / (1000 * before)
 
 * C6 bottom plate back at vref, within the 10 mV that moves the top plate 0.1 LSB
 meas tran released when v(smp)=$&half fall=1
@@ -143,6 +152,7 @@ if mid_n_min < mid_min
 end
 
 echo "settle_mv = $&settle_mv"
+echo "settle_lsb = $&settle_lsb"
 echo "step_mv = $&step_mv"
 echo "droop_mv_per_us = $&droop_mv_per_us"
 echo "ce_return_ns = $&ce_return_ns"

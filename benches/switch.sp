@@ -5,6 +5,7 @@
 .include analog/sar_dac_driver.spice
 .include analog/sar_range_driver.spice
 .include analog/sar_comparator.spice
+.include analog/sar_wires.spice
 
 * Record of 64 conversions at 5 us with 31 input cycles (96.875 kHz) at -1 dBFS.
 * Conversion 0 is a warm-up from the operating point, so the record runs from
@@ -69,6 +70,9 @@ xdrive_n0 low_n bn0 vref 0 sar_dac_driver
 xcomparator top_p top_n clkc outp outn vdd 0 sar_comparator
 xload_p outp 0 0 vdd vdd outp_b sky130_fd_sc_hd__inv_1
 xload_n outn 0 0 vdd vdd outn_b sky130_fd_sc_hd__inv_1
+
+* wires between the blocks, estimates
+xwires top_p top_n mid_p mid_n clkc smp smp_b outp outn 0 sar_wires
 
 .options method=gear reltol=1e-4
 .save v(top_p) v(top_n)

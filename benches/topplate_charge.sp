@@ -5,6 +5,7 @@
 .include analog/sar_dac_driver.spice
 .include analog/sar_range_driver.spice
 .include analog/sar_comparator.spice
+.include analog/sar_wires.spice
 
 vsupply vdd 0 {vdd}
 vreference vref 0 {vref}
@@ -55,6 +56,9 @@ xdrive_n0 low bn0 vref 0 sar_dac_driver
 xcomparator top_p top_n clkc outp outn vdd 0 sar_comparator
 xload_p outp 0 0 vdd vdd outp_b sky130_fd_sc_hd__inv_1
 xload_n outn 0 0 vdd vdd outn_b sky130_fd_sc_hd__inv_1
+
+* wires between the blocks, estimates
+xwires top_p top_n mid_p mid_n clkc smp smp_b outp outn 0 sar_wires
 
 .options method=gear reltol=1e-5
 .save v(top_p) i(vprobe) v(mid_p)

@@ -5,6 +5,7 @@
 .include analog/sar_range_driver.spice
 .include analog/sar_bootstrap.spice
 .include analog/sar_comparator.spice
+.include analog/sar_wires.spice
 
 .param swing=0.1
 * Tight tolerances, because the small steps are differences of charge held on
@@ -116,6 +117,9 @@ xcomparator top_p top_n clkc outp outn vdd 0 sar_comparator
 xloadp outp 0 0 vdd vdd nextp sky130_fd_sc_hd__buf_2
 xloadn outn 0 0 vdd vdd nextn sky130_fd_sc_hd__buf_2
 
+* wires between the blocks, estimates
+xwires top_p top_n mid_p mid_n clkc smp smp_b outp outn 0 sar_wires
+
 * AC probes, open in every other analysis
 iprobe_p 0 top_p dc 0 ac 0
 iprobe_n 0 top_n dc 0 ac 0
@@ -124,6 +128,11 @@ iprobe_n 0 top_n dc 0 ac 0
 set num_threads=1
 set numdgt=12
 save top_p top_n sourcep sourcen
+
+* estimated wires on the top plates, part of their fixed capacitance
+let wire_top_p = @c.xwires.ctop_p[capacitance]
+let wire_top_n = @c.xwires.ctop_n[capacitance]
+print wire_top_p wire_top_n
 
 * top-plate capacitance at the hold operating point
 * A volt of AC on vref moves every bottom plate through its driver, which gives the
@@ -154,6 +163,7 @@ let inject_n_re = real(v(top_n))
 let inject_n_im = imag(v(top_n))
 print inject_n_re inject_n_im
 alter @iprobe_n[acmag] = 0
+
 
 * two conversions
 tran 1n 9800n

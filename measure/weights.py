@@ -40,6 +40,17 @@ def parse_topplate(text):
     return values["ac_frequency"], sides
 
 
+def parse_wires(text):
+    """Estimated wire capacitance on each top plate, in farads, as the bench prints it."""
+    try:
+        values = printed_values(text, [f"wire_top_{side}" for side in SIDES])
+    except MeasureError as error:
+        raise WeightError(f"simulation output: {error}") from None
+    if not all(0 <= value < 1e-12 for value in values):
+        raise WeightError("wire capacitance on a top plate is outside 0 to 1 pF")
+    return dict(zip(SIDES, values))
+
+
 def _check_held(held_above, held_below):
     for held in (held_above, held_below):
         if len(held) != EVALUATIONS:
@@ -158,6 +169,9 @@ def figures(text):
         result[f"topplate_fixed_{side}_ff"] = total * share * 1e15
         result[f"topplate_share_{side}_pct"] = share * 100
     result["topplate_share_pct"] = max(shares.values()) * 100
+    for side, wire in parse_wires(text).items():
+        result[f"topplate_wire_{side}_ff"] = wire * 1e15
+        result[f"topplate_wire_{side}_pct"] = 100 * wire * 1e15 / result[f"topplate_fixed_{side}_ff"]
     return result
 
 

@@ -1,20 +1,31 @@
-"""Agreement bench: the converter on transistors, loaded through the test mode with the weights
-that calibration gives at this corner, against the model's codes at the same levels."""
+"""Agreement bench: the converter on transistors with the weights that calibration gives at this
+corner, against the model's codes at the same levels."""
 
 import os
+import subprocess
 import sys
 
 import numpy as np
 
 from measure.converter import conversions
+from calibration.package import package_text
 from measure.waveform import MeasureError, read_wrdata, report
 from model import blocks
 from model.bench import (BenchError, CALIBRATION_FREQUENCY, CALIBRATION_LEVEL, CALIBRATION_PHASES, VCM,
                          calibrate, convert_lines, run_environment, run_model, sine, split_records)
 
-# the converter testbench's levels, and where the testbench converts them
+# the converter testbench's levels, and where each testbench converts them
 LEVELS = (-1.470, -1.083, -0.612, -0.147, 0.038, 0.527, 0.951, 1.470)
 FIRST_LEVEL_CONVERSION = 10
+FIRST_PRESET_CONVERSION = 1
+
+# The weights go in through the test mode at this corner alone, where the load path is shown once.
+# At the other corners the logic starts from the calibrated weights as its reset weights, built
+# for the run, because the load takes about half of the transient.
+LOAD_CORNER = "tt"
+KIT_VERILOG = os.path.join(blocks.PDK_ROOT, "sky130A/libs.ref/sky130_fd_sc_hd/verilog")
+LOGIC_SOURCES = [os.path.join(KIT_VERILOG, "primitives.v"), os.path.join(KIT_VERILOG, "sky130_fd_sc_hd.v")]
+LOGIC_RTL = [os.path.join(blocks.ROOT, "rtl", "sar_logic.sv"), os.path.join(blocks.ROOT, "cosim", "sar_cosim.sv")]
 
 LOAD_START_US = 2.25
 BIT_US = 0.25
@@ -47,13 +58,36 @@ def load_sources(word):
     return "\n".join(lines) + "\n"
 
 
-def transistor_codes(folder):
-    columns = read_wrdata(os.path.join(folder, "agreement.txt"), SIGNALS)
+def preset_logic(folder, codes):
+    """The co-simulated logic compiled with codes as its reset weights, for this run alone."""
+    where = os.path.join(folder, "preset_logic")
+    os.makedirs(where, exist_ok=True)
+    package = os.path.join(where, "sar_weights_pkg.sv")
+    try:
+        text = package_text(codes, origin="model/agreement.py from this run's calibrated weights")
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+    with open(package, "w") as handle:
+        handle.write(text)
+    output = os.path.join(where, "sar_cosim.vvp")
+    command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-o", output,
+               *LOGIC_SOURCES, package, *LOGIC_RTL]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True)
+    except OSError as error:
+        raise BenchError(f"iverilog could not start: {error}") from None
+    if result.returncode != 0 or not os.path.isfile(output):
+        raise BenchError(f"iverilog failed on the preset logic:\n{result.stdout}{result.stderr}")
+    return output
+
+
+def transistor_codes(folder, filename="agreement.txt", first=FIRST_LEVEL_CONVERSION):
+    columns = read_wrdata(os.path.join(folder, filename), SIGNALS)
     found = conversions(columns)
-    wanted = FIRST_LEVEL_CONVERSION + len(LEVELS)
+    wanted = first + len(LEVELS)
     if len(found) != wanted:
         raise BenchError(f"{len(found)} conversions on transistors, expected {wanted}")
-    codes = [item["code"] for item in found[FIRST_LEVEL_CONVERSION:]]
+    codes = [item["code"] for item in found[first:]]
     if any(code is None for code in codes):
         raise BenchError("a level's conversion published no code")
     return codes
@@ -91,10 +125,19 @@ def main():
     records, _ = split_records(lines, (length,))
     fit = calibrate(records[0][0])
 
-    # the same word into the transistors and into the model
-    where, _ = blocks.simulate("converter", "benches/agreement.sp", folder, header, netlist,
-                               files={"load.spice": load_sources(fit.load_word)})
-    measured = transistor_codes(where)
+    # the same weights into the transistors and into the model
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise BenchError("SIGNOFF_CORNER must be set")
+    if corner == LOAD_CORNER:
+        where, _ = blocks.simulate("converter", "benches/agreement.sp", folder, header, netlist,
+                                   files={"load.spice": load_sources(fit.load_word)})
+        measured = transistor_codes(where)
+    else:
+        where, _ = blocks.simulate("converter", "benches/converter.sp", folder, header, netlist,
+                                   logic=preset_logic(folder, fit.codes))
+        measured = transistor_codes(where, "converter.txt", FIRST_PRESET_CONVERSION)
+    print(f"weights path: {'test mode' if corner == LOAD_CORNER else 'reset weights built for the run'}")
     levels = np.array(LEVELS)
     lines = run_model(folder, "levels", text, [f"load {fit.load_word}"] + convert_lines(VCM + levels / 2,
                                                                                      VCM - levels / 2))

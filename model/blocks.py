@@ -16,7 +16,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT_CELLS = os.path.join(PDK_ROOT, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
-SCHEMATIC_CELLS = ("sar_bootstrap", "sar_comparator", "sar_dac_driver", "sar_range_driver")
+# every analog block of the converter, which the run's netlist must define
+BLOCKS = ("sar_cdac", "sar_comparator", "sar_bootstrap", "sar_dac_driver", "sar_range_driver")
+WIRES = os.path.join(ROOT, "analog", "sar_wires.spice")
 COSIM = os.path.join(ROOT, "build", "rtl", "sar_cosim.vvp")
 
 COMMON_POINTS = (0.0, 0.05, 0.15, 0.45, 0.75, 0.8)
@@ -40,12 +42,41 @@ class BlockError(MeasureError):
     pass
 
 
-def compose(deck, header, netlist, netlist_cell="sar_cdac", vcm=None):
-    """A bench deck with the run's header, its cells from the run's netlist or analog/, and the kit's cells.
+def defined_cells(text):
+    """Names of the subcircuits that a netlist defines."""
+    return set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text))
 
-    The run's netlist holds one cell, the drawn array as extracted, so the schematic blocks
-    are taken from analog/ as the deck benches take them. The top level is read in with its
-    co-simulated logic pointed at a link in the run folder.
+
+def joined_blocks(text):
+    """Blocks that a deck or subcircuit instantiates, by the last word of each instance line."""
+    found = set()
+    for line in re.sub(r"\n\s*\+", " ", text).splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0][0] in "xX" and words[-1] in BLOCKS:
+            found.add(words[-1])
+    return found
+
+
+def check_wires(text, name="the deck"):
+    """Refuse a deck that joins two or more blocks without the estimated wires between them.
+
+    The wires' file must be read and its subcircuit instantiated, because a top-plate load that the
+    weights testbench does not see is a gain error that the agreement row would pay for.
+    """
+    if len(joined_blocks(text)) < 2:
+        return
+    included = re.search(r"(?im)^\s*\.include\s+\S*sar_wires\.spice\s*$", text)
+    instanced = re.search(r"(?im)^\s*x\S*\s.*\ssar_wires\s*$", text)
+    if not (included and instanced):
+        raise BlockError(f"{name} joins blocks without the estimated wires of analog/sar_wires.spice")
+
+
+def compose(deck, header, netlist, vcm=None):
+    """A bench deck with the run's header, every block from the run's netlist, and the kit's cells.
+
+    signoff writes each block into the run's netlist, the extracted ones from their layouts, so
+    a drawn block reaches every deck as its extraction. The top level and the estimated wires are
+    read from analog/, with the co-simulated logic pointed at a link in the run folder.
     """
     lines = deck.splitlines()
     if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
@@ -54,8 +85,16 @@ def compose(deck, header, netlist, netlist_cell="sar_cdac", vcm=None):
         header, count = re.subn(r"(?im)^\.param\s+vcm\s*=\s*\S+\s*$", f".param vcm={vcm}", header)
         if count != 1:
             raise BlockError("the run's header must set vcm exactly once")
+    try:
+        with open(netlist) as handle:
+            cells = defined_cells(handle.read())
+    except OSError as error:
+        raise BlockError(f"the run's netlist can't be read: {error}") from None
+    missing = [block for block in BLOCKS if block not in cells]
+    if missing:
+        raise BlockError(f"the run's netlist {netlist} lacks {', '.join(missing)}")
+
     includes = [f".include {netlist}", f".include {KIT_CELLS}"]
-    includes += [f".include {os.path.join(ROOT, 'analog', cell + '.spice')}" for cell in SCHEMATIC_CELLS]
     body = []
     for line in lines[1:]:
         match = re.match(r"^\.include\s+analog/(\w+)\.spice\s*$", line)
@@ -66,14 +105,23 @@ def compose(deck, header, netlist, netlist_cell="sar_cdac", vcm=None):
                 top = handle.read()
             if "$ROOT/build/rtl/sar_cosim.vvp" not in top:
                 raise BlockError("sar_adc no longer names its co-simulated logic as expected")
-            includes.append(top.replace("$ROOT/build/rtl/sar_cosim.vvp", "./sar_cosim.vvp"))
-        elif match.group(1) != netlist_cell and match.group(1) not in SCHEMATIC_CELLS:
+            top = top.replace("$ROOT/build/rtl/sar_cosim.vvp", "./sar_cosim.vvp")
+            top = re.sub(r"(?im)^\.include\s+sar_wires\.spice\s*$", f".include {WIRES}", top)
+            includes.append(top)
+        elif match.group(1) == "sar_wires":
+            includes.append(f".include {WIRES}")
+        elif match.group(1) not in BLOCKS:
             raise BlockError(f"the deck includes an unknown cell {match.group(1)}")
-    return "\n".join([lines[0], header.rstrip()] + includes + body) + "\n"
+    text = "\n".join([lines[0], header.rstrip()] + includes + body) + "\n"
+    check_wires(text)
+    return text
 
 
-def simulate(name, deck_path, folder, header, netlist, vcm=None, files=None):
-    """Run one deck in its own folder, with any files it reads, and return its output."""
+def simulate(name, deck_path, folder, header, netlist, vcm=None, files=None, logic=COSIM):
+    """Run one deck in its own folder, with any files it reads, and return its output.
+
+    logic is the compiled co-simulation that a deck of the top level runs.
+    """
     with open(os.path.join(ROOT, deck_path)) as handle:
         text = compose(handle.read(), header, netlist, vcm=vcm)
     where = os.path.join(folder, name)
@@ -82,11 +130,12 @@ def simulate(name, deck_path, folder, header, netlist, vcm=None, files=None):
         with open(os.path.join(where, filename), "w") as handle:
             handle.write(content)
     if "./sar_cosim.vvp" in text:
-        if not os.path.isfile(COSIM):
-            raise BlockError(f"{COSIM} is missing; run make rtl")
+        if not os.path.isfile(logic):
+            raise BlockError(f"{logic} is missing; run make rtl")
         link = os.path.join(where, "sar_cosim.vvp")
-        if not os.path.lexists(link):
-            os.symlink(COSIM, link)
+        if os.path.lexists(link):
+            os.remove(link)
+        os.symlink(os.path.abspath(logic), link)
     with open(os.path.join(where, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
     with open(os.path.join(where, "run.sp"), "w") as handle:

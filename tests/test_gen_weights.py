@@ -38,7 +38,8 @@ def output_text(above, below):
     omega = 2 * math.pi * FREQUENCY
     own = 1j * omega * 1.02e-12
     coupled, injected = 1j * omega * 1e-12 / own, 1 / own
-    lines = ["Circuit: * weights", "No. of Data Rows : 1234", f"ac_frequency = {FREQUENCY:.12e}"]
+    lines = ["Circuit: * weights", "No. of Data Rows : 1234", "wire_top_p = 2e-15", "wire_top_n = 2e-15",
+             f"ac_frequency = {FREQUENCY:.12e}"]
     for side in "pn":
         lines += [f"coupled_{side}_re = {coupled.real:.12e}", f"coupled_{side}_im = {coupled.imag:.12e}",
                   f"inject_{side}_re = {injected.real:.12e}", f"inject_{side}_im = {injected.imag:.12e}"]
@@ -126,28 +127,54 @@ def test_unequal_or_missing_units_are_refused():
         unit_capacitance("* no capacitors\n")
 
 
-def test_deck_gets_the_tt_header_and_the_chosen_array():
+def block_netlist(folder, array_line="X0 top_p bp10 sky130_fd_pr__cap_mim_m3_1 l=2.65 w=2.65"):
+    """A netlist defining the five blocks, the array with one MIM line and others with their own MIMs."""
+    path = folder / "cells.spice"
+    text = f".subckt sar_cdac top_p bp10\n{array_line}\n.ends\n"
+    for block in ("sar_comparator", "sar_bootstrap", "sar_dac_driver", "sar_range_driver"):
+        text += f".subckt {block} a b\nxc a b sky130_fd_pr__cap_mim_m3_1 w=12 l=12\n.ends\n"
+    path.write_text(text)
+    return path
+
+
+def test_deck_gets_the_tt_header_and_the_chosen_blocks(tmp_path):
+    netlist = block_netlist(tmp_path)
     deck = ("* weights: a title\n"
             ".include analog/sar_cdac.spice\n"
             ".include analog/sar_bootstrap.spice\n"
             "vsupply vdd 0 {vdd}\n")
-    built = build_deck(deck, "build/extracted/sar_cdac.spice").splitlines()
+    built = build_deck(deck, str(netlist)).splitlines()
     assert built[0] == "* weights: a title"
     assert built[1].startswith(".lib ") and built[1].endswith("sky130.lib.spice tt")
     assert ".temp 27" in built
     assert ".param vdd=1.8 vref=1.5 vcm=0.75" in built
-    assert f".include {os.path.abspath('build/extracted/sar_cdac.spice')}" in built
-    assert f".include {os.path.join(gen_weights.ROOT, 'analog', 'sar_bootstrap.spice')}" in built
+    assert f".include {netlist}" in built
+    assert not any("analog/sar_bootstrap.spice" in line for line in built)
     assert built.index(".temp 27") < built.index("vsupply vdd 0 {vdd}")
     with pytest.raises(WeightError):
-        build_deck("vsupply vdd 0 1.8\n", gen_weights.CDAC)
+        build_deck("vsupply vdd 0 1.8\n", str(netlist))
 
 
-def test_committed_deck_reads_the_chosen_array():
+def test_a_netlist_without_a_block_is_refused(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sar_cdac a b\n.ends\n")
     with open(gen_weights.DECK) as handle:
-        built = build_deck(handle.read(), "/tmp/extracted.spice")
-    assert ".include /tmp/extracted.spice" in built.splitlines()
+        with pytest.raises(WeightError, match="sar_comparator"):
+            build_deck(handle.read(), str(netlist))
+
+
+def test_committed_deck_reads_the_chosen_blocks_and_the_wires(tmp_path):
+    netlist = block_netlist(tmp_path)
+    with open(gen_weights.DECK) as handle:
+        built = build_deck(handle.read(), str(netlist))
+    assert f".include {netlist}" in built.splitlines()
     assert "analog/sar_cdac.spice" not in built
+    assert "sar_wires.spice" in built
+
+
+def test_the_unit_comes_from_the_array_alone(tmp_path):
+    text = block_netlist(tmp_path).read_text()
+    assert unit_capacitance(text) == pytest.approx(15.68e-15, rel=1e-9)
 
 
 # whole command
@@ -166,13 +193,12 @@ def test_end_to_end_from_log(tmp_path):
 
 def test_other_array_is_read(tmp_path):
     steps = [weight * GAIN * LSB for weight in REDUNDANT]
-    array = tmp_path / "array.spice"
-    array.write_text("X0 top_p bp10 sky130_fd_pr__cap_mim_m3_1 l=3.85 w=3.85\n")
-    result, _ = run_generator(tmp_path, output_text(*held_pair(steps)), "--cdac", str(array))
+    array = block_netlist(tmp_path, "X0 top_p bp10 sky130_fd_pr__cap_mim_m3_1 l=3.85 w=3.85")
+    result, _ = run_generator(tmp_path, output_text(*held_pair(steps)), "--cells", str(array))
     assert result.returncode == 0, result.stderr
     record = json.loads((tmp_path / "sar_weights_pkg.json").read_text())
     assert record["unit_f"] == pytest.approx(2e-15 * 4.0 ** 2, rel=1e-8)
-    result, _ = run_generator(tmp_path, output_text(*held_pair(steps)), "--cdac", str(tmp_path / "none.spice"))
+    result, _ = run_generator(tmp_path, output_text(*held_pair(steps)), "--cells", str(tmp_path / "none.spice"))
     assert result.returncode != 0
 
 

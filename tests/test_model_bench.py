@@ -1,4 +1,6 @@
 import math
+import os
+import re
 import threading
 import time
 
@@ -8,6 +10,8 @@ import pytest
 from model import blocks
 from model.agreement import LEVELS, compare, load_sources
 from model.bench import BenchError, convert_lines, sine, split_records
+
+ROOT = blocks.ROOT
 
 HEADER = ".option seed=1\n.temp 27\n.param vdd=1.8\n.param vref=1.5\n.param vcm=0.75\n"
 
@@ -81,19 +85,88 @@ def test_commands_follow_the_sine():
     assert positive[0] + negative[0] == pytest.approx(1.5)
 
 
-def test_compose_sets_the_common_mode_and_takes_the_array_from_the_netlist():
+def block_netlist(folder, blocks_defined=blocks.BLOCKS):
+    path = folder / "cells.spice"
+    path.write_text("".join(f".subckt {name} a b\nr1 a b 1\n.ends {name}\n" for name in blocks_defined))
+    return str(path)
+
+
+def test_compose_sets_the_common_mode_and_takes_every_block_from_the_netlist(tmp_path):
+    netlist = block_netlist(tmp_path)
     deck = "* title\n.include analog/sar_cdac.spice\n.include analog/sar_comparator.spice\nr1 a 0 1\n"
-    text = blocks.compose(deck, HEADER, "/run/cells.spice", vcm=0.05)
+    text = blocks.compose(deck, HEADER, netlist, vcm=0.05)
     assert ".param vcm=0.05" in text and ".param vcm=0.75" not in text
-    assert ".include /run/cells.spice" in text
-    assert "analog/sar_cdac.spice" not in text
+    assert f".include {netlist}" in text
+    assert "analog/sar_cdac.spice" not in text and "analog/sar_comparator.spice" not in text
     assert text.startswith("* title\n")
     with pytest.raises(blocks.BlockError):
-        blocks.compose(deck, HEADER.replace(".param vcm=0.75\n", ""), "/run/cells.spice", vcm=0.05)
+        blocks.compose(deck, HEADER.replace(".param vcm=0.75\n", ""), netlist, vcm=0.05)
     with pytest.raises(blocks.BlockError):
-        blocks.compose("* title\n.include analog/sar_other.spice\n", HEADER, "/run/cells.spice")
+        blocks.compose("* title\n.include analog/sar_other.spice\n", HEADER, netlist)
     with pytest.raises(blocks.BlockError):
-        blocks.compose(".include analog/sar_cdac.spice\n", HEADER, "/run/cells.spice")
+        blocks.compose(".include analog/sar_cdac.spice\n", HEADER, netlist)
+
+
+@pytest.mark.parametrize("absent", blocks.BLOCKS)
+def test_compose_refuses_a_netlist_without_every_block(tmp_path, absent):
+    netlist = block_netlist(tmp_path, [name for name in blocks.BLOCKS if name != absent])
+    with pytest.raises(blocks.BlockError, match=absent):
+        blocks.compose("* title\nr1 a 0 1\n", HEADER, netlist)
+
+
+def test_compose_refuses_a_missing_netlist(tmp_path):
+    with pytest.raises(blocks.BlockError):
+        blocks.compose("* title\nr1 a 0 1\n", HEADER, str(tmp_path / "none.spice"))
+
+
+def test_the_top_level_reads_its_wires_from_analog(tmp_path):
+    text = blocks.compose("* converter\n.include analog/sar_adc.spice\n", HEADER, block_netlist(tmp_path))
+    assert f".include {blocks.WIRES}" in text
+    assert "./sar_cosim.vvp" in text
+
+
+JOINED = """* two blocks
+.include analog/sar_cdac.spice
+.include analog/sar_comparator.spice
+.include analog/sar_wires.spice
+xarray top_p top_n mid_p mid_n bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0
++ bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref 0 sar_cdac
+xcomparator top_p top_n clkc outp outn vdd 0 sar_comparator
+xwires top_p top_n mid_p mid_n clkc smp smp_b outp outn 0 sar_wires
+"""
+
+
+@pytest.mark.parametrize("cut", ["include", "instance"])
+def test_a_joined_deck_without_its_wires_is_refused(tmp_path, cut):
+    netlist = block_netlist(tmp_path)
+    assert "sar_wires" in blocks.compose(JOINED, HEADER, netlist)
+    broken = "\n".join(line for line in JOINED.splitlines()
+                       if "sar_wires" not in line or (cut == "include") == line.startswith("x"))
+    with pytest.raises(blocks.BlockError, match="wires"):
+        blocks.compose(broken, HEADER, netlist)
+
+
+def test_a_single_block_needs_no_wires(tmp_path):
+    deck = "* one block\n.include analog/sar_comparator.spice\nxdut inp inn clkc outp outn vdd 0 sar_comparator\n"
+    blocks.compose(deck, HEADER, block_netlist(tmp_path))
+
+
+def bench_texts():
+    names = sorted(os.listdir(os.path.join(ROOT, "benches")))
+    texts = {name: open(os.path.join(ROOT, "benches", name)).read() for name in names if name.endswith(".sp")}
+    texts["sar_adc.spice"] = open(os.path.join(ROOT, "analog", "sar_adc.spice")).read()
+    return texts
+
+
+def test_every_deck_that_joins_blocks_reads_the_wires():
+    joining = []
+    for name, text in bench_texts().items():
+        if len(blocks.joined_blocks(text)) >= 2:
+            joining.append(name)
+            blocks.check_wires(text, name)
+    # the top level and the five testbenches that join blocks themselves
+    assert set(joining) >= {"sar_adc.spice", "weights.sp", "switch.sp", "topplate_charge.sp",
+                            "cdac_hold.sp", "cdac_settle.sp"}
 
 
 def test_charge_polynomial_keeps_only_the_bend():
@@ -251,3 +324,17 @@ def test_each_block_result_goes_to_its_own_parameter(monkeypatch, noise):
         assert found["noise"] == [0.0] * len(blocks.COMMON_POINTS)
         assert not any(name.startswith("noise") for name, _, _ in ran)
     assert ("offset_0.8", "benches/comparator_offset.sp", 0.8) in ran
+
+
+def test_preset_logic_holds_the_given_weights(tmp_path):
+    from model.agreement import preset_logic
+
+    codes = [19200, 9600, 4800, 2560, 1280, 640, 512, 256, 128, 64, 32, 16]
+    output = preset_logic(str(tmp_path), codes)
+    assert os.path.getsize(output) > 0
+    package = (tmp_path / "preset_logic" / "sar_weights_pkg.sv").read_text()
+    assert [int(value) for value in re.findall(r"16'd(\d+)", package)] == codes
+    with pytest.raises(BenchError):
+        preset_logic(str(tmp_path), codes[:-1] + [65536])
+    with pytest.raises(BenchError):
+        preset_logic(str(tmp_path), codes[:-1])

@@ -44,9 +44,10 @@ def ac_values(coupled, fixed, resistance=4e3, leakage=1e-9):
     return mim / own, 1 / own
 
 
-def log_text(above, below, sides=None, inputs=(SWING, -SWING)):
+def log_text(above, below, sides=None, inputs=(SWING, -SWING), wires=(2e-15, 2e-15)):
     sides = sides or {"p": ac_values(1e-12, 20e-15), "n": ac_values(1e-12, 20e-15)}
-    lines = ["Circuit: * weights", "hold_top_p = 6.4e-02", f"ac_frequency = {FREQUENCY:.12e}"]
+    lines = ["Circuit: * weights", f"wire_top_p = {wires[0]:.6e}", f"wire_top_n = {wires[1]:.6e}",
+             "hold_top_p = 6.4e-02", f"ac_frequency = {FREQUENCY:.12e}"]
     for side, (coupled, injected) in sides.items():
         lines += [f"coupled_{side}_re = {coupled.real:.12e}", f"coupled_{side}_im = {coupled.imag:.12e}",
                   f"inject_{side}_re = {injected.real:.12e}", f"inject_{side}_im = {injected.imag:.12e}"]
@@ -219,7 +220,7 @@ quit
 
 # run logs
 
-@pytest.mark.parametrize("damage", ["missing", "empty", "word", "nan", "no_ac"])
+@pytest.mark.parametrize("damage", ["missing", "empty", "word", "nan", "no_ac", "no_wire"])
 def test_garbled_log_is_refused(damage):
     above, below = held_pair(steps_of(REDUNDANT), steps_of(REDUNDANT))
     text = log_text(above, below)
@@ -231,10 +232,28 @@ def test_garbled_log_is_refused(damage):
         text = text.replace("input_a = ", "input_a = volts")
     elif damage == "nan":
         text = text.replace("held_b_11 = ", "held_b_11 = nan #")
+    elif damage == "no_wire":
+        text = text.replace("wire_top_n =", "wire_n =")
     else:
         text = text.replace("inject_n_im", "inject_n_imag")
     with pytest.raises(MeasureError):
         figures(text)
+
+
+@pytest.mark.parametrize("wires", [(2e-15, 5e-15), (5e-15, 2e-15)])
+def test_wire_part_of_each_fixed_plate(wires):
+    # 20 fF fixed on each plate: 2 fF of wire is 10% of it, 5 fF is 25%
+    above, below = held_pair(steps_of(REDUNDANT), steps_of(REDUNDANT))
+    result = figures(log_text(above, below, wires=wires))
+    for side, wire in zip("pn", wires):
+        assert result[f"topplate_wire_{side}_ff"] == pytest.approx(wire * 1e15)
+        assert result[f"topplate_wire_{side}_pct"] == pytest.approx(100 * wire / 20e-15, rel=1e-3)
+
+
+def test_wire_beyond_a_picofarad_is_refused():
+    above, below = held_pair(steps_of(REDUNDANT), steps_of(REDUNDANT))
+    with pytest.raises(MeasureError):
+        figures(log_text(above, below, wires=(2e-15, 2e-9)))
 
 
 def test_parse_held_reads_the_last_value():
