@@ -32,6 +32,8 @@ xpass_p out smp_b_late vin vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tri-state inverter from vref
+* Minimum devices are enough. C6's bottom plate is back within 10 mV of vref about
+* 30 ns after sampling ends at ss, well inside the first 125 ns phase.
 xup_data up in vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 xup_enable out smp_late up vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
