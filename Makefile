@@ -76,9 +76,9 @@ flow: $(ROUTED)
 $(ROUTED): $(RTL) flow/config.mk flow/sar_logic.sdc scripts/flow.sh
 	scripts/flow.sh
 
-png: doc/sar_cdac_layout.png
+png: $(DRAWN:%=doc/%_layout.png)
 
-doc/sar_cdac_layout.png: build/layout/sar_cdac.gds layout/png.py
+doc/%_layout.png: build/layout/%.gds layout/png.py
 	$(KLAYOUT_PYTHON) layout/png.py $< $@
 
 test: rtl

@@ -132,7 +132,7 @@ let settle_lsb = 512 * settle_mv / (1000 * before)
 
 * C6 bottom plate back at vref, within the 10 mV that moves the top plate 0.1 LSB
 meas tran released when v(smp)=$&half fall=1
-meas tran returned when v(bn6)=1.49 rise=1
+meas tran returned when v(bn6)=1.49 rise=1 td=$&released
 let ce_return_ns = (returned - released) * 1e9
 
 * bridge nodes through the hold

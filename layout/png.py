@@ -1,4 +1,4 @@
-"""Small picture of the drawn CDAC, from its GDS, for the docs."""
+"""Small picture of a drawn block, from its GDS, for the docs."""
 
 import argparse
 import sys
@@ -8,6 +8,10 @@ import klayout.lay as lay
 
 # drawn layers, bottom first: (layer, datatype, colour, dither pattern)
 LAYERS = [
+    (64, 20, 0xd0d0d0, 1),   # nwell
+    (65, 20, 0x40b040, 1),   # diff
+    (66, 20, 0xd04040, 5),   # poly
+    (67, 20, 0x8060a0, 9),   # li1
     (68, 20, 0x3050ff, 5),   # met1
     (69, 20, 0xff40c0, 5),   # met2
     (70, 20, 0x30c030, 1),   # met3
@@ -20,7 +24,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=1000)
+    parser.add_argument("--width", type=int, help="pixels across (default 25 a micrometre, 400 to 1000)")
     args = parser.parse_args(argv)
 
     view = lay.LayoutView()
@@ -43,8 +47,9 @@ def main(argv=None):
     view.max_hier()
     box = cell.dbbox()
     view.zoom_box(box.enlarged(1.0, 1.0))
-    height = round(args.width * box.height() / box.width())
-    view.save_image(args.png, args.width, height)
+    width = args.width or min(1000, max(400, round(25 * box.width())))
+    height = round(width * box.height() / box.width())
+    view.save_image(args.png, width, height)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes doc/datasheet.md from finished sign-off runs of signoff/sar_adc.toml and signoff/sar_cdac.toml."""
+"""Writes doc/datasheet.md from finished sign-off runs of the converter and of each drawn block."""
 
 import argparse
 import csv
@@ -14,10 +14,12 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 ADC_CONFIG = "signoff/sar_adc.toml"
-CDAC_CONFIG = "signoff/sar_cdac.toml"
 ADC_RUN = "build/signoff/sar_adc"
-CDAC_RUN = "build/signoff/sar_cdac"
 OUTPUT = "doc/datasheet.md"
+
+# the blocks of the core, each drawn and signed off by signoff/NAME.toml into build/signoff/NAME
+BLOCKS = ("sar_cdac", "sar_comparator", "sar_bootstrap", "sar_dac_driver", "sar_range_driver")
+CDAC_CONFIG = "signoff/sar_cdac.toml"
 
 FINISHED = ("PASS", "OPEN", "FAIL")
 LOGS = ("post.log", "command.log", "run.log")
@@ -69,7 +71,25 @@ LABELS = {
     "comparator_offset": ("Comparator offset at vcm 0.75 V", "3 mismatch draws a corner"),
     "comparator_offset_fine": ("Comparator offset at vcm 0", "3 mismatch draws a corner"),
     "switch_sfdr_extracted": ("Sampling-switch SFDR, array configuration", "near-Nyquist input, held value at the last decision"),
+    "comparator_decision_drawn": ("Comparator decision time, drawn comparator", "0.5 mV overdrive, vcm 0 to 0.8 V"),
+    "switch_sfdr_drawn": ("Sampling-switch SFDR, drawn switch", "near-Nyquist input, held value at the last decision"),
+    "dac_settle_drawn": ("Bottom-plate settling error, drawn driver", "C10 step, 125 ns after the driver input switches"),
+    "range_gate_drawn": ("Range-driver input gate distortion, drawn driver",
+                         "near-Nyquist input into C6, largest of harmonics 2 to 9"),
 }
+
+# opening sentence of each block's layout paragraph
+DRAWN = {
+    "sar_cdac": "The array is drawn common-centroid in Magic, and every bench that holds it simulates its extraction.",
+    "sar_comparator": "The StrongARM core is drawn mirrored about its centre line, with the SR latch and the "
+                      "output buffers below it.",
+    "sar_bootstrap": "The bootstrapped switch is one row of devices, each in its own guard ring, with the gates "
+                     "wired in a met2 channel above the row and the other terminals in a met3 channel below it.",
+    "sar_dac_driver": "The bottom-plate driver is a single inverter supplied from the reference.",
+    "sar_range_driver": "The range driver samples the input onto the bottom plate of C6 through a transmission "
+                        "gate and then drives that plate like the other DAC drivers.",
+}
+CELL_LINE = re.compile(r"\*\s*(?P<name>\w+)(?P<extracted>, extracted by \w+)?")
 
 # the curves that scripts/plots.py draws
 CURVES = ("datasheet_spectrum.png", "datasheet_linearity.png", "datasheet_sndr_level.png",
@@ -265,6 +285,8 @@ def read_statuses(path):
 def open_run(folder, config, partial=False):
     """A run folder of one configuration, refused unless it holds a finished run or partial is set."""
     name = os.path.splitext(os.path.basename(config))[0]
+    if partial and not os.path.isdir(folder):
+        raise DatasheetError(f"{folder}: no such folder for a run of {config}")
     report = os.path.join(folder, "report.json")
     verdict, figures, checks = "", {}, {}
     if os.path.isfile(report):
@@ -282,9 +304,17 @@ def open_run(folder, config, partial=False):
                              f"({'verdict ' + verdict if verdict else 'no report.json'})")
     label = f"signoff run {config}" if finished else f"the partial run of {config} in {shown(folder)}"
     spec = os.path.join(folder, "spec")
-    return Run(folder=folder, config=config, label=label, verdict=verdict,
-               values=read_values(os.path.join(spec, "values.csv")),
-               statuses=read_statuses(os.path.join(spec, "table.md")), figures=figures, checks=checks)
+
+    # A run stopped early or limited by --only has no tables yet, so its rows show as not in these runs.
+    values_path, table_path = os.path.join(spec, "values.csv"), os.path.join(spec, "table.md")
+    if not finished and not os.path.exists(values_path) and not os.path.exists(table_path):
+        values, statuses = {}, {}
+    else:
+        values, statuses = read_values(values_path), read_statuses(table_path)
+    if not isinstance(figures, dict) or not isinstance(checks, dict):
+        raise DatasheetError(f"{report}: unreadable (figures or checks is not a table)")
+    return Run(folder=folder, config=config, label=label, verdict=verdict, values=values,
+               statuses=statuses, figures=figures, checks=checks)
 
 
 def as_number(place, name, text):
@@ -413,22 +443,64 @@ def typical(row, run, values, figures):
     return "–"
 
 
+def held_blocks(path):
+    """{block: extracted} for every block of the core that a bench run's cells.spice names."""
+    with open(path, errors="replace") as handle:
+        lines = [line.strip() for line in handle]
+    if not lines or not lines[0].startswith("* The cells of bench "):
+        raise DatasheetError(f"{path}: does not begin with '* The cells of bench'")
+    subcircuits = {line.split()[1] for line in lines if line.lower().startswith(".subckt") and len(line.split()) > 1}
+    held = {}
+    for line in lines[1:]:
+        words = line.lstrip("*").replace(",", " ").split()
+        if not line.startswith("*") or not words or words[0] not in BLOCKS:
+            continue
+        match = CELL_LINE.fullmatch(line)
+        if not match:
+            raise DatasheetError(f"{path}: unreadable cell line {line!r}")
+        if match["name"] in held:
+            raise DatasheetError(f"{path}: {match['name']} is named twice")
+        if match["name"] not in subcircuits:
+            raise DatasheetError(f"{path}: names {match['name']} but holds no .subckt {match['name']}")
+        held[match["name"]] = bool(match["extracted"])
+    return held
+
+
+def listed(names):
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def reading(held):
+    """The schematic and the extracted blocks of one bench run, 'core' where all of them are alike."""
+    words = []
+    for kind, extracted in (("schematic", False), ("extracted", True)):
+        names = [block for block in BLOCKS if held.get(block) is extracted]
+        if names:
+            words.append(f"{kind} {'core' if len(names) == len(BLOCKS) else listed(names)}")
+    return ", ".join(words)
+
+
 def source_of(row, run, values):
-    """Model, schematic or extracted array, from the cells that each bench run held."""
+    """Model, RTL or the schematic and extracted blocks, from the cells that each bench run held."""
+    command = row.bench in COMMAND_SOURCES
     kinds = set()
     for _, where in values:
         path = os.path.join(run.bench_folder(row.bench, where), "cells.spice")
-        extracted = False
         if os.path.isfile(path):
-            with open(path, errors="replace") as handle:
-                extracted = any(re.match(r"\*\s*sar_cdac, extracted", line) for line in handle)
-        elif row.bench not in COMMAND_SOURCES:
-            raise DatasheetError(f"{path}: no such file")
-        if row.bench in COMMAND_SOURCES:
-            kinds.add(COMMAND_SOURCES[row.bench] + ", extracted array" * extracted)
+            held = held_blocks(path)
+        elif command:
+            held = {}
         else:
-            kinds.add("extracted array" if extracted else "schematic")
-    return " and ".join(sorted(kinds))
+            raise DatasheetError(f"{path}: no such file")
+        if not held and not command:
+            raise DatasheetError(f"{path}: holds no block of the core")
+        words = [COMMAND_SOURCES[row.bench]] if command else []
+        if held:
+            words.append(reading(held))
+        kinds.add(", ".join(words))
+
+    # bench runs that held different cells are listed apart, since one reading already holds commas and "and"
+    return "; ".join(sorted(kinds))
 
 
 def collect(rows, corners, runs, partial=False):
@@ -500,11 +572,19 @@ def characteristics(lines):
     return "\n".join(table)
 
 
-def corner_table(config):
+def corner_entries(config):
     with open(os.path.join(ROOT, config), "rb") as handle:
         include = tomllib.load(handle).get("include", config)
     with open(os.path.join(ROOT, include), "rb") as handle:
-        corners = tomllib.load(handle).get("corner", [])
+        return tomllib.load(handle).get("corner", [])
+
+
+def corner_table(configs):
+    """The corners of the first configuration, which every other one must run as well."""
+    corners = corner_entries(configs[0])
+    for config in configs[1:]:
+        if corner_entries(config) != corners:
+            raise DatasheetError(f"{config} runs other corners than {configs[0]}")
     table = ["| corner | process | vdd (V) | temperature (C) | resistors, capacitors |", "|---" * 5 + "|"]
     for corner in corners:
         passives = corner.get("res", "typical")
@@ -557,33 +637,77 @@ def curves(runs, lines, output_folder, partial):
     return "\n".join(text).rstrip()
 
 
-def layout_text(cdac):
-    area = cdac.figures.get("sar_cdac.area_um2") if cdac else None
-    checks = cdac.checks if cdac else {}
-    items = {name: next((item["text"] for item in checks.get(name, {}).get("items", []) if item["name"] == "sar_cdac"), None)
-             for name in ("drc", "lvs")}
-    if area is None or None in items.values():
+def area_text(area):
+    """A bounding box in um2 and in mm2, three significant digits at least."""
+    square_um = number(round(area)) if area >= 100 else f"{area:.3g}"
+    decimals = max(4, 2 - math.floor(math.log10(area / 1e6)))
+    return f"{square_um} um2, {area / 1e6:.{decimals}f} mm2"
+
+
+def layout_figures(block, run):
+    """Area, drc text and lvs text of a block from its own run, or None where the run lacks one of them."""
+    name = f"{block}.area_um2"
+    area = run.figures.get(name)
+    texts = {}
+    try:
+        for check in ("drc", "lvs"):
+            items = [item for item in run.checks.get(check, {}).get("items", []) if item["name"] == block]
+            texts[check] = items[0]["text"] if items else None
+    except (AttributeError, KeyError, TypeError) as error:
+        raise DatasheetError(f"{shown(run.folder)}/report.json: unreadable check items ({error})") from None
+    if area is None or None in texts.values():
         return None
-    return (f"The array is drawn common-centroid in Magic, and every bench that holds it simulates its extraction. "
-            f"Its bounding box is {number(round(area))} um2, {area / 1e6:.4f} mm2 ({cdac.label}, figure "
-            f"sar_cdac.area_um2). The same run reports "
-            f"drc \"{items['drc']}\" and lvs \"{items['lvs']}\".")
+    if isinstance(area, bool) or not isinstance(area, (int, float)) or not math.isfinite(area) or area <= 0:
+        raise DatasheetError(f"{shown(run.folder)}/report.json: {name} is not an area: {area!r}")
+    if not all(isinstance(found, str) and found.strip() for found in texts.values()):
+        raise DatasheetError(f"{shown(run.folder)}/report.json: the drc or lvs text of {block} is empty")
+    return area, texts["drc"], texts["lvs"]
 
 
-def first_line(adc_runs, cdac):
+def layout_text(block, run):
+    found = layout_figures(block, run)
+    if found is None:
+        return None
+    area, drc, lvs = found
+    return (f"{DRAWN[block]} Its bounding box is {area_text(area)} ({run.label}, figure {block}.area_um2). "
+            f"The same run reports drc \"{drc}\" and lvs \"{lvs}\".")
+
+
+def layout(blocks, output_folder, partial):
+    """A paragraph and a picture for every drawn block, each from the block's own run."""
+    lacking = [block for block, run in blocks.items() if layout_figures(block, run) is None]
+    if lacking and not partial:
+        raise DatasheetError("report.json lacks the area, drc or lvs of the drawn block in "
+                             + ", ".join(shown(blocks[block].folder) for block in lacking))
+    missing = [block for block in blocks if not os.path.isfile(os.path.join(output_folder, f"{block}_layout.png"))]
+    if missing and not partial:
+        raise DatasheetError(f"layout pictures missing in {shown(output_folder)}: "
+                             f"{', '.join(f'{block}_layout.png' for block in missing)}; run make png first")
+    text = ["Every block of the core is drawn in Magic and has its own sign-off configuration, "
+            "signoff/NAME.toml, which runs DRC, LVS and extraction on it. The pictures come from `make png`. "
+            "They show nwell (grey), diff (green), poly (red), li1 (violet), met1 (blue), met2 (pink), met3 "
+            "(green), capm (yellow) and met4 (red).", ""]
+    for block, run in blocks.items():
+        text += [f"### {block}", "",
+                 layout_text(block, run) or f"{DRAWN[block]} The run {shown(run.folder)} holds no layout figures yet.",
+                 ""]
+        if block in missing:
+            text += [f"There is no picture yet, because {block}_layout.png is missing.", ""]
+        else:
+            text += [f"![{block} layout]({block}_layout.png)", ""]
+    return "\n".join(text).rstrip()
+
+
+def first_line(runs):
     def named(run):
         if run.verdict in FINISHED:
             return f"`{run.label}` ({shown(run.folder)}, SIGNOFF {run.verdict})"
-        return f"{run.config} in {shown(run.folder)}"
+        return f"{run.config} in {shown(run.folder)} ({'SIGNOFF ' + run.verdict if run.verdict else 'no report.json'})"
 
-    if all(run.verdict in FINISHED for run in adc_runs + [cdac]):
-        return f"Generated by scripts/datasheet.py from {named(adc_runs[0])} and {named(cdac)}."
-    partial = [run for run in adc_runs if run.verdict not in FINISHED]
-    finished = [named(run) for run in adc_runs if run.verdict in FINISHED]
-    if partial:
-        finished.append(f"{ADC_CONFIG} in {', '.join(shown(run.folder) for run in partial)}")
-    return (f"Generated by scripts/datasheet.py from partial runs, so it is no sign-off: "
-            f"{', '.join(finished)}, and {named(cdac)}.")
+    names = listed([named(run) for run in runs])
+    if all(run.verdict in FINISHED for run in runs):
+        return f"Generated by scripts/datasheet.py from {names}."
+    return f"Generated by scripts/datasheet.py from partial runs, so it is no sign-off: {names}."
 
 
 PINS = """| pin | direction | function |
@@ -619,12 +743,10 @@ MODES = """| tm1 tm0 | mode | operation |
 | 10 | weight load | sdi shifts into a 192-bit staging register, W11 first and each 16-bit weight MSB first |"""
 
 
-def document(adc_runs, cdac, lines, output_folder, partial):
-    area = layout_text(cdac)
-    if area is None and not partial:
-        raise DatasheetError(f"{shown(cdac.folder)}/report.json lacks sar_cdac.area_um2, drc or lvs")
+def document(adc_runs, blocks, lines, output_folder, partial):
+    drawn = layout(blocks, output_folder, partial)
     parts = [
-        first_line(adc_runs, cdac),
+        first_line(adc_runs + list(blocks.values())),
         "",
         "# eurus-bridge, 10-bit 200 kS/s SAR ADC",
         "",
@@ -644,9 +766,9 @@ def document(adc_runs, cdac, lines, output_folder, partial):
         "",
         CONDITIONS,
         "",
-        "The sign-off runs every row at these corners, unless the row names its own.",
+        "Every sign-off configuration runs its rows at these corners, unless the row names its own.",
         "",
-        corner_table(ADC_CONFIG),
+        corner_table([ADC_CONFIG] + [blocks[block].config for block in blocks]),
         "",
         "## Operation",
         "",
@@ -672,11 +794,15 @@ def document(adc_runs, cdac, lines, output_folder, partial):
         "Each figure comes from the run and bench in the last column, with its corner, conditions and "
         "mismatch draw in parentheses. Min and max are taken over the corners and draws that the row runs, and "
         "typ is tt without mismatch. Where a row runs only mismatch draws, typ gives the range of the tt "
-        "draws. The column \"from\" tells the real-number model, the schematic and the extracted array apart "
-        "by the cells that each bench run held. Note that the netlist column of signoff's values.csv says "
-        "\"schematic\" for the deck benches of signoff/sar_adc.toml, also where the bench held the extracted "
-        "array, so it is not used here. A row that is not met "
-        "shows its worst figure, and a row that could not run is shown as not measured.",
+        "draws. A row that is not met shows its worst figure, and a row that could not run is shown as not "
+        "measured.",
+        "",
+        "The column \"from\" is the datasheet's own reading of the cells.spice of each bench run. It names the "
+        "blocks of the core that the bench simulated as schematics and those it simulated as their Magic "
+        "extraction, with \"extracted core\" where all five were extracted, and a command bench keeps its own "
+        "prefix (\"model, extracted core\"). Kit cells are left out. Signoff's netlist column is coarser, "
+        "because it says \"schematic\" while any cell of a run is a schematic (the run's notes name those "
+        "cells) and \"layout\" only once every block is drawn.",
         "",
         characteristics(lines),
         "",
@@ -686,39 +812,46 @@ def document(adc_runs, cdac, lines, output_folder, partial):
         "",
         "## Layout",
         "",
-        area or "These runs hold no drawn-array figures.",
-        "",
-        "![sar_cdac layout](sar_cdac_layout.png)",
-        "",
-        "The picture comes from `make png`. It shows met1 (blue), met2 (pink), met3 (green), capm (yellow) "
-        "and met4 (red).",
+        drawn,
     ]
     return "\n".join(parts) + "\n"
 
 
-def generate(adc_folders, cdac_folder, output, partial=False):
+def generate(adc_folders, block_folders, output, partial=False):
     adc_runs = [open_run(folder, ADC_CONFIG, partial) for folder in adc_folders]
-    cdac = open_run(cdac_folder, CDAC_CONFIG, partial)
+    blocks = {block: open_run(block_folders[block], block_config(block), partial) for block in BLOCKS}
     rows, corners = [], {}
-    for config in (ADC_CONFIG, CDAC_CONFIG):
+    for config in [ADC_CONFIG] + [block_config(block) for block in BLOCKS]:
         found, corners[config] = read_config(config)
         rows += found
-    lines, problems = collect(rows, corners, adc_runs + [cdac], partial)
-    text = document(adc_runs, cdac, lines, os.path.dirname(output), partial)
+    lines, problems = collect(rows, corners, adc_runs + list(blocks.values()), partial)
+    text = document(adc_runs, blocks, lines, os.path.dirname(output), partial)
     with open(output, "w") as handle:
         handle.write(text)
     return problems
+
+
+def block_config(block):
+    return f"signoff/{block}.toml"
+
+
+def option(block):
+    return block.removeprefix("sar_")
 
 
 def arguments(argv, description):
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--adc", action="append", metavar="FOLDER",
                         help=f"run folder of {ADC_CONFIG} (default {ADC_RUN}); repeat with --partial to merge")
-    parser.add_argument("--cdac", default=CDAC_RUN, metavar="FOLDER", help=f"run folder of {CDAC_CONFIG}")
+    for block in BLOCKS:
+        parser.add_argument(f"--{option(block).replace('_', '-')}", dest=option(block),
+                            default=f"build/signoff/{block}", metavar="FOLDER",
+                            help=f"run folder of {block_config(block)} (default %(default)s)")
     parser.add_argument("--partial", action="store_true",
                         help="accept unfinished runs and mark what they lack, for work before a full run")
     options = parser.parse_args(argv)
     options.adc = options.adc or [ADC_RUN]
+    options.blocks = {block: getattr(options, option(block)) for block in BLOCKS}
     if len(options.adc) > 1 and not options.partial:
         parser.error("several --adc folders are only merged with --partial")
     return options, parser
@@ -727,7 +860,7 @@ def arguments(argv, description):
 def main(argv=None):
     options, parser = arguments(argv, "Write the datasheet from finished sign-off runs.")
     try:
-        problems = generate(options.adc, options.cdac, os.path.join(ROOT, OUTPUT), options.partial)
+        problems = generate(options.adc, options.blocks, os.path.join(ROOT, OUTPUT), options.partial)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

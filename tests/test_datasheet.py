@@ -84,7 +84,7 @@ def test_known_rows_give_min_typ_and_max(tmp_path):
     assert datasheet.greatest(inl.values) == (0.72, "ff")
     assert inl.typical == "0.41 (tt)"
     assert inl.status == "met"
-    assert inl.source == "model, extracted array"
+    assert inl.source == "model, extracted sar_cdac"
 
     sndr = lines["model_sndr"]
     assert worst(SNDR, sndr.values) == (57.7, "ff sample 1")
@@ -94,7 +94,7 @@ def test_known_rows_give_min_typ_and_max(tmp_path):
     noise = lines["comparator_noise"]
     assert noise.typical == "0.28 (tt vcm=0.0)"
     assert worst(NOISE, noise.values) == (0.47, "ff vcm=0.0")
-    assert noise.source == "schematic"
+    assert noise.source == "schematic sar_comparator"
 
 
 def test_worst_is_picked_in_both_orders():
@@ -230,7 +230,7 @@ def test_printed_figures_need_every_name(tmp_path):
 
 
 def test_every_row_of_the_configurations_has_a_label():
-    for config in (datasheet.ADC_CONFIG, datasheet.CDAC_CONFIG):
+    for config in [datasheet.ADC_CONFIG] + [datasheet.block_config(block) for block in datasheet.BLOCKS]:
         rows, corners = datasheet.read_config(config)
         assert corners == ["tt", "ss", "ff"]
         assert {row.name for row in rows} <= set(datasheet.LABELS)
@@ -306,3 +306,306 @@ def test_vcm_series_are_sorted_by_corner(tmp_path):
     found = plots.series(line)
     assert found["ff"] == [(0.0, 0.47), (0.75, 0.33)]
     assert set(found) == {"tt", "ss", "ff"}
+
+
+# the cells each bench run held
+
+BLOCKS = datasheet.BLOCKS
+
+
+def cells_text(bench, extracted=(), schematic=(), kit=("sky130_fd_sc_hd__inv_2",)):
+    lines = [f"* The cells of bench {bench}"]
+    for name in kit:
+        lines += [f"* {name}", f".subckt {name} a y vdd vss", ".ends"]
+    for name in extracted:
+        lines += [f"* {name}, extracted by Magic", f".subckt {name} a b", ".ends"]
+    for name in schematic:
+        lines += [f"* {name}", f".subckt {name} a b", ".ends"]
+    return "\n".join(lines) + "\n"
+
+
+def source(tmp_path, bench, *texts):
+    """The 'from' reading of a row whose bench ran at tt and ss, with these cells.spice texts (None: no file)."""
+    run = datasheet.Run(folder=str(tmp_path), config=CONFIG, label="", verdict="PASS", values={}, statuses={},
+                        figures={}, checks={})
+    values = []
+    for where, text in zip(("tt", "ss"), texts):
+        folder = tmp_path / "spec" / bench / where
+        folder.mkdir(parents=True, exist_ok=True)
+        if text is not None:
+            (folder / "cells.spice").write_text(text)
+        values.append((1.0, where))
+    return datasheet.source_of(row("any", f"{bench}.figure"), run, values)
+
+
+def test_all_five_blocks_extracted_read_as_the_extracted_core(tmp_path):
+    assert source(tmp_path, "converter", cells_text("converter", extracted=BLOCKS)) == "extracted core"
+    assert source(tmp_path / "reversed", "converter",
+                  cells_text("converter", extracted=BLOCKS[::-1], kit=())) == "extracted core"
+    assert source(tmp_path / "one", "comparator",
+                  cells_text("comparator", extracted=["sar_comparator"])) == "extracted sar_comparator"
+    assert source(tmp_path / "schematic", "converter", cells_text("converter", schematic=BLOCKS)) == "schematic core"
+
+
+def test_schematic_blocks_are_named(tmp_path):
+    assert source(tmp_path, "switch", cells_text("switch", extracted=["sar_cdac"], schematic=["sar_comparator"])) \
+        == "schematic sar_comparator, extracted sar_cdac"
+    held = cells_text("converter", extracted=[block for block in BLOCKS if block != "sar_comparator"],
+                      schematic=["sar_comparator"])
+    assert source(tmp_path / "four", "converter", held) \
+        == "schematic sar_comparator, extracted sar_cdac, sar_bootstrap, sar_dac_driver and sar_range_driver"
+
+
+def test_a_command_bench_keeps_its_prefix(tmp_path):
+    assert source(tmp_path, "model", cells_text("model", extracted=BLOCKS)) == "model, extracted core"
+    assert source(tmp_path / "rtl", "logic_bench", None) == "RTL"
+    held = cells_text("model", extracted=["sar_cdac"], schematic=BLOCKS[1:])
+    assert source(tmp_path / "array", "model", held) \
+        == "model, schematic sar_comparator, sar_bootstrap, sar_dac_driver and sar_range_driver, extracted sar_cdac"
+
+
+def test_bench_runs_that_held_different_cells_are_both_named(tmp_path):
+    extracted = cells_text("switch", extracted=["sar_cdac", "sar_bootstrap"])
+    schematic = cells_text("switch", extracted=["sar_cdac"], schematic=["sar_bootstrap"])
+    expected = "extracted sar_cdac and sar_bootstrap; schematic sar_bootstrap, extracted sar_cdac"
+    assert source(tmp_path / "a", "switch", extracted, schematic) == expected
+    assert source(tmp_path / "b", "switch", schematic, extracted) == expected
+
+
+@pytest.mark.parametrize("text, match", [
+    (None, "no such file"),
+    ("* sar_cdac, extracted by Magic\n.subckt sar_cdac a b\n.ends\n", "does not begin"),
+    ("* The cells of bench switch\n* sar_cdac extracted\n.subckt sar_cdac a b\n.ends\n", "unreadable cell line"),
+    ("* The cells of bench switch\n* sar_cdac, extracted by Magic\n* sar_cdac\n.subckt sar_cdac a b\n.ends\n",
+     "named twice"),
+    ("* The cells of bench switch\n* sar_cdac, extracted by Magic\n", "no .subckt sar_cdac"),
+    (cells_text("switch", extracted=["sky130_fd_sc_hd__buf_2"]), "holds no block"),
+    ("", "does not begin"),
+])
+def test_a_missing_or_garbled_cells_file_of_a_deck_bench_fails(tmp_path, text, match):
+    with pytest.raises(DatasheetError, match=match):
+        source(tmp_path, "switch", text)
+
+
+# every configuration at once
+
+CONFIGS = [datasheet.ADC_CONFIG] + [datasheet.block_config(block) for block in BLOCKS]
+HELD = {"sar_adc": BLOCKS, "sar_cdac": ("sar_cdac",), "sar_comparator": ("sar_comparator",),
+        "sar_bootstrap": ("sar_cdac", "sar_bootstrap"), "sar_dac_driver": ("sar_cdac", "sar_dac_driver"),
+        "sar_range_driver": ("sar_range_driver",)}
+AREAS = {"sar_cdac": 10866.32325, "sar_comparator": 602.775, "sar_bootstrap": 1404.5, "sar_dac_driver": 9.9803,
+         "sar_range_driver": 283.9245}
+
+
+def write_every_run(tmp_path, reports=None):
+    """A passing run of each configuration, every row at its limit, and the pictures the datasheet shows."""
+    folders = {}
+    for config in CONFIGS:
+        name = os.path.splitext(os.path.basename(config))[0]
+        rows, corners = datasheet.read_config(config)
+        folder = tmp_path / "runs" / name
+        spec = folder / "spec"
+        spec.mkdir(parents=True)
+        lines = ["row,where,value,unit,netlist"]
+        for entry in rows:
+            value = next((bar for bar in (entry.min, entry.max) if bar is not None), 1.0)
+            for point in datasheet.expected_points(entry, corners):
+                for sample in range(1, entry.samples + 1) if entry.samples else [None]:
+                    where = point + (f" sample {sample}" if sample else "")
+                    lines.append(f"{entry.name},{where},{value},{entry.unit},layout")
+                    bench = spec / entry.bench / datasheet.folder_name(where)
+                    bench.mkdir(parents=True, exist_ok=True)
+                    if entry.bench not in ("logic_bench", "logic_reset", "logic_flow"):
+                        (bench / "cells.spice").write_text(cells_text(entry.bench, extracted=HELD[name]))
+        (spec / "values.csv").write_text("\n".join(lines) + "\n")
+        (spec / "table.md").write_text(TABLE_TOP)
+        report = {"name": name, "verdict": "PASS", "figures": {}, "checks": {}}
+        if name in AREAS:
+            report["figures"][f"{name}.area_um2"] = AREAS[name]
+            report["checks"] = {"drc": {"items": [{"name": name, "status": "pass", "text": "no violation"}]},
+                                "lvs": {"items": [{"name": name, "status": "pass", "text": f"{name} matches"}]}}
+        if reports and name in reports:
+            reports[name](report)
+        (folder / "report.json").write_text(json.dumps(report))
+        folders[name] = str(folder)
+    output = tmp_path / "doc"
+    output.mkdir()
+    for picture in list(datasheet.CURVES) + [f"{block}_layout.png" for block in BLOCKS]:
+        (output / picture).write_bytes(b"")
+    return folders, str(output / "datasheet.md")
+
+
+def generate(folders, output, partial=False):
+    datasheet.generate([folders["sar_adc"]], {block: folders[block] for block in BLOCKS}, output, partial)
+    with open(output) as handle:
+        return handle.read()
+
+
+def table_rows(text):
+    found = {}
+    for line in text.splitlines():
+        cells = [cell.strip() for cell in line.split("|")[1:-1]]
+        if len(cells) == 11 and cells[0] not in ("row", "---"):
+            found[cells[0]] = cells
+    return found
+
+
+@pytest.mark.parametrize("name, parameter, source, run", [
+    ("comparator_decision_drawn", "Comparator decision time, drawn comparator", "extracted sar_comparator",
+     "signoff run signoff/sar_comparator.toml, bench comparator"),
+    ("switch_sfdr_drawn", "Sampling-switch SFDR, drawn switch", "extracted sar_cdac and sar_bootstrap",
+     "signoff run signoff/sar_bootstrap.toml, bench switch"),
+    ("dac_settle_drawn", "Bottom-plate settling error, drawn driver", "extracted sar_cdac and sar_dac_driver",
+     "signoff run signoff/sar_dac_driver.toml, bench cdac_settle"),
+    ("range_gate_drawn", "Range-driver input gate distortion, drawn driver", "extracted sar_range_driver",
+     "signoff run signoff/sar_range_driver.toml, bench range_tg"),
+    ("switch_sfdr_extracted", "Sampling-switch SFDR, array configuration", "extracted sar_cdac",
+     "signoff run signoff/sar_cdac.toml, bench switch"),
+    ("model_inl", "INL after calibration, largest magnitude", "model, extracted core",
+     "signoff run signoff/sar_adc.toml, bench model"),
+])
+def test_the_new_rows_appear_with_their_configuration_run(tmp_path, name, parameter, source, run):
+    text = generate(*write_every_run(tmp_path))
+    cells = table_rows(text)[name]
+    assert cells[1] == parameter
+    assert cells[8].startswith("met")
+    assert (cells[9], cells[10]) == (source, run)
+
+
+def test_every_row_and_every_run_is_in_the_datasheet(tmp_path):
+    folders, output = write_every_run(tmp_path)
+    text = generate(folders, output)
+    names = [entry.name for config in CONFIGS for entry in datasheet.read_config(config)[0]]
+    assert list(table_rows(text)) == names
+    first = text.splitlines()[0]
+    for config in CONFIGS:
+        assert f"`signoff run {config}` (" in first
+    assert first.count("SIGNOFF PASS") == len(CONFIGS)
+    assert "partial" not in first
+
+
+def test_each_drawn_block_has_its_own_layout_paragraph(tmp_path):
+    text = generate(*write_every_run(tmp_path))
+    layout = text.split("## Layout", 1)[1]
+    for block in BLOCKS:
+        assert f"### {block}" in layout
+        assert f"![{block} layout]({block}_layout.png)" in layout
+        assert f"(signoff run signoff/{block}.toml, figure {block}.area_um2)" in layout
+        assert f"lvs \"{block} matches\"" in layout
+    assert "603 um2, 0.000603 mm2" in layout
+    assert "10866 um2, 0.0109 mm2" in layout
+
+
+def test_areas_keep_three_digits():
+    assert datasheet.area_text(10866.32325) == "10866 um2, 0.0109 mm2"
+    assert datasheet.area_text(602.775) == "603 um2, 0.000603 mm2"
+    assert datasheet.area_text(9.9803) == "9.98 um2, 0.00000998 mm2"
+
+
+def test_a_block_run_lacking_its_area_fails_without_partial(tmp_path):
+    def drop(report):
+        del report["figures"]["sar_comparator.area_um2"]
+
+    folders, output = write_every_run(tmp_path, {"sar_comparator": drop})
+    with pytest.raises(DatasheetError, match="lacks the area, drc or lvs.*sar_comparator"):
+        generate(folders, output)
+    layout = generate(folders, output, partial=True).split("## Layout", 1)[1]
+    assert "holds no layout figures yet" in layout.split("### sar_comparator", 1)[1].split("###")[0]
+    assert "10866 um2" in layout
+
+
+def test_a_block_run_lacking_its_lvs_text_fails_without_partial(tmp_path):
+    def drop(report):
+        report["checks"]["lvs"]["items"] = []
+
+    folders, output = write_every_run(tmp_path, {"sar_range_driver": drop})
+    with pytest.raises(DatasheetError, match="sar_range_driver"):
+        generate(folders, output)
+
+
+@pytest.mark.parametrize("area", ["602 um2", -1.0, 0, True])
+def test_a_garbled_area_fails_even_with_partial(tmp_path, area):
+    def garble(report):
+        report["figures"]["sar_bootstrap.area_um2"] = area
+
+    folders, output = write_every_run(tmp_path, {"sar_bootstrap": garble})
+    with pytest.raises(DatasheetError, match="sar_bootstrap.area_um2 is not an area"):
+        generate(folders, output, partial=True)
+
+
+@pytest.mark.parametrize("garble, match", [
+    (lambda report: report["checks"]["drc"].update(items="no violation"), "unreadable check items"),
+    (lambda report: report["checks"]["lvs"]["items"].append({"status": "pass"}), "unreadable check items"),
+    (lambda report: report["checks"]["lvs"]["items"][0].update(text=" "), "drc or lvs text of sar_cdac is empty"),
+    (lambda report: report.update(figures=[10866.3]), "figures or checks is not a table"),
+])
+def test_garbled_layout_figures_fail_even_with_partial(tmp_path, garble, match):
+    folders, output = write_every_run(tmp_path, {"sar_cdac": garble})
+    with pytest.raises(DatasheetError, match=match):
+        generate(folders, output, partial=True)
+
+
+def test_a_missing_layout_picture_fails_without_partial(tmp_path):
+    folders, output = write_every_run(tmp_path)
+    os.remove(os.path.join(os.path.dirname(output), "sar_dac_driver_layout.png"))
+    with pytest.raises(DatasheetError, match="sar_dac_driver_layout.png; run make png"):
+        generate(folders, output)
+    assert "sar_dac_driver_layout.png is missing" in generate(folders, output, partial=True)
+
+
+def test_a_partial_block_run_is_named_with_its_verdict(tmp_path):
+    def partial(report):
+        report["verdict"] = "PARTIAL"
+
+    folders, output = write_every_run(tmp_path, {"sar_comparator": partial})
+    with pytest.raises(DatasheetError, match="no finished run of signoff/sar_comparator.toml"):
+        generate(folders, output)
+    first = generate(folders, output, partial=True).splitlines()[0]
+    assert first.startswith("Generated by scripts/datasheet.py from partial runs")
+    assert "signoff/sar_comparator.toml in " in first and "(SIGNOFF PARTIAL)" in first
+    assert first.count("SIGNOFF PASS") == len(CONFIGS) - 1
+
+
+def test_a_partial_run_without_tables_marks_its_rows(tmp_path):
+    folders, output = write_every_run(tmp_path)
+    spec = os.path.join(folders["sar_range_driver"], "spec")
+    for name in ("values.csv", "table.md"):
+        os.remove(os.path.join(spec, name))
+    with pytest.raises(DatasheetError):
+        generate(folders, output, partial=True)
+    report = os.path.join(folders["sar_range_driver"], "report.json")
+    with open(report) as handle:
+        data = json.load(handle)
+    data["verdict"] = "PARTIAL"
+    with open(report, "w") as handle:
+        json.dump(data, handle)
+    text = generate(folders, output, partial=True)
+    assert table_rows(text)["range_gate_drawn"][8] == "not in these runs"
+
+
+def test_a_missing_block_folder_fails_even_with_partial(tmp_path):
+    folders, output = write_every_run(tmp_path)
+    folders["sar_bootstrap"] = str(tmp_path / "nowhere")
+    with pytest.raises(DatasheetError, match="no such folder"):
+        generate(folders, output, partial=True)
+
+
+def test_configurations_on_other_corners_fail(tmp_path):
+    other = tmp_path / "other.toml"
+    other.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n')
+    with pytest.raises(DatasheetError, match="other corners"):
+        datasheet.corner_table([datasheet.ADC_CONFIG, str(other)])
+    assert "| ff | ff | 1.89 | 85 | low |" in datasheet.corner_table(CONFIGS)
+
+
+def test_every_run_folder_can_be_given():
+    options, _ = datasheet.arguments([], "")
+    assert options.adc == [datasheet.ADC_RUN]
+    assert options.blocks == {block: f"build/signoff/{block}" for block in BLOCKS}
+    options, _ = datasheet.arguments(["--dac-driver", "a", "--range-driver", "b", "--comparator", "c",
+                                      "--bootstrap", "d", "--cdac", "e", "--adc", "f", "--adc", "g", "--partial"], "")
+    assert options.blocks == {"sar_cdac": "e", "sar_comparator": "c", "sar_bootstrap": "d", "sar_dac_driver": "a",
+                              "sar_range_driver": "b"}
+    assert options.adc == ["f", "g"] and options.partial
+    with pytest.raises(SystemExit):
+        datasheet.arguments(["--adc", "f", "--adc", "g"], "")
