@@ -83,7 +83,9 @@ echo "conversions 64" > record.txt
 echo "cycles 31" >> record.txt
 echo "period 5e-6" >> record.txt
 echo "first 9.5e-6" >> record.txt
-tran 1n 325u
+* The step may grow to 4 ns. At ss and 85 C that moved the SFDR from 96.6 to 97.0 dB against a
+* 1 ns limit, and the run took 40% less time.
+tran 1n 325u 0 4n
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

@@ -166,7 +166,9 @@ alter @iprobe_n[acmag] = 0
 
 
 * two conversions
-tran 1n 9800n
+* The step may grow to 4 ns. Every weight at tt moved by less than 1e-4 LSB against a 1 ns limit,
+* and the run took a quarter less time.
+tran 1n 9800n 0 4n
 let difference = v(top_p) - v(top_n)
 let input = v(sourcep) - v(sourcen)
 meas tran input_a find input at=1600n
