@@ -90,12 +90,12 @@ convert: rtl layout
 
 signoff: all
 	signoff run signoff/sar_adc.toml
-	signoff run signoff/sar_cdac.toml
+	for config in $(DRAWN); do signoff run signoff/$$config.toml || exit 1; done
 
-# the datasheet and its curves, read from finished runs of both configurations (make signoff);
-# DATASHEET_RUNS="--adc FOLDER --cdac FOLDER" reads other run folders
+# the datasheet, its curves and the layout pictures, read from finished runs of every configuration
+# (make signoff); DATASHEET_RUNS="--adc FOLDER --comparator FOLDER" and the like reads other folders
 DATASHEET_RUNS ?=
-datasheet: model
+datasheet: model png
 	$(PYTHON) scripts/plots.py $(DATASHEET_RUNS)
 	$(PYTHON) scripts/datasheet.py $(DATASHEET_RUNS)
 

@@ -61,6 +61,9 @@ cl0 dout0 0 50f
 cldv dv 0 50f
 clsdo sdo 0 50f
 
+* Gear integration gave the same codes at tt as the trapezoidal rule in 27% less time.
+.option method=gear
+
 .control
 set wr_singlescale
 set wr_vecnames

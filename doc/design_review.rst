@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design work by readers who had only the specification and the
 plan. Each finding below was worked through for the plan as it then stood, and the plan was
-fixed. No limit was eased. A later round on the plan added R2-1 to R2-3, and a review of the
-first landed circuit added R3-1 to R3-6. The last column names the bench, test or row that covers
-the finding, or the part that will bring it.
+fixed. No limit was eased. A later round on the plan added R2-1 to R2-3, a review of the
+first landed circuit added R3-1 to R3-6, a review of the landed specification added R4-1 to R4-6,
+and a review of the plan to draw the whole core and to scale power with the rate added R5-1 to
+R5-5. The last column names the bench, test or row that covers the finding, or the part that will
+bring it.
 
 .. list-table::
    :header-rows: 1
@@ -204,3 +206,86 @@ the finding, or the part that will bring it.
        (0.2 ohm, 1 nH) and 1 pF of pad. The converter bench prints the reference error at each
        decision instant. It stays below 0.1 LSB, so no on-chip decoupling was added.
      - Row reference_droop (converter.vref_droop_lsb, at most 0.1 LSB) at every corner.
+   * - R4-1
+     - A command bench took one cell, so the model and agreement benches read the comparator,
+       switches and drivers from analog/ while the deck benches simulated their extractions once
+       drawn.
+     - hides a drawn block from the model
+     - The model and agreement benches list all five blocks in their cell key, and signoff writes
+       each into the run's netlist, extracted where it is drawn. model/blocks.py builds every deck
+       from that netlist alone and refuses a netlist that lacks a block.
+     - tests/test_model_bench.py refuses a netlist without each of the five blocks in turn. The
+       model bench's run folders hold cells.spice with every block extracted.
+   * - R4-2
+     - A pending row said that signoff labels every deck bench "schematic". signoff labels a run
+       "schematic" while any of its cells is one and names those cells in its notes, so the row
+       was not a fault of the command.
+     - a pending row that is not true
+     - The row was removed. The datasheet keeps its own "from" column, read from the cells that each
+       bench run held.
+     - The pending list, which CI prints, and the datasheet's "from" column (extracted core once
+       every block is drawn).
+   * - R4-3
+     - The reset weights score within 0.15 dB of the calibrated weights at every corner and draw,
+       so no row shows calibration recovering an error that the reset weights do not know.
+     - leaves the technique unshown
+     - A stress run in the model bench with an added bridge-node parasitic and unit mismatch.
+     - Not built yet; it is listed in the pending list under stress_calibration.
+   * - R4-4
+     - The noiseless SNDR is 59.84 to 59.96 dB, so the stretch row at tt holds by a few hundredths
+       of a dB and comparator noise at the fine decisions sets the margin.
+     - caps margin
+     - None within twelve raw bits. The ceiling is the architecture's.
+     - The model bench prints sndr_noiseless_db beside sndr_db.
+   * - R4-5
+     - The routed logic draws about 39 uW of the 43 uW total, whatever the conversion rate.
+     - caps margin
+     - Clock each register only in the steps where it works, and let the converter idle between
+       conversions.
+     - Not built yet; it is listed in the pending list under logic_gating and cnv_input.
+   * - R4-6
+     - CI took about 177 CPU minutes, near the 120-minute limit on a two-core machine, and each drawn
+       block adds DRC, LVS, extraction and its own bench. The agreement bench spent half of each
+       corner's transient shifting the weights in.
+     - CI can run out of time
+     - The weights go in through the test mode at tt alone. At ss and ff the agreement bench builds
+       the co-simulated logic for its run with the calibrated weights as reset weights, from a
+       package that it writes, and runs the converter testbench. The noise search stops once the
+       latch has regenerated, and the switch, weights, converter and noise-window transients take
+       a longer step or Gear integration where their figures did not move.
+     - .ci/run prints its own user and system time at its end.
+   * - R5-1
+     - Gating every register but the synchroniser, the cnv flop and the counter in idle leaves dv
+       high for thousands of clocks and stops a weight load made in idle.
+     - breaks operation
+     - dv is clocked at the boundary and the edge after it, and the load path follows load_q.
+     - Not built yet (logic_gating, cnv_input in the pending list).
+   * - R5-2
+     - An 18-bit accumulator wraps with weights of 0xFFFF.
+     - fails the logic bench row
+     - The accumulator is 21 bits signed with no saturation.
+     - Not built yet (logic_gating in the pending list). The present accumulator saturates, and
+       the logic bench's largest-weight checks hold it.
+   * - R5-3
+     - The estimated wires between blocks sat only in sar_adc.spice, while five testbenches join
+       the blocks themselves, so the weights bench would not see the top-plate wires, a gain
+       error of about 0.5 LSB per fF against the agreement row.
+     - fails a row unseen
+     - analog/sar_wires.spice holds every wire between blocks: 2 fF on each top plate with the
+       comparator and switches at the array's trunk, 1 fF on each bridge node, 10 fF on clkc, smp
+       and smp_b, and 2 fF on each comparator output. sar_adc.spice, the weights, switch,
+       topplate_charge, cdac_hold and cdac_settle testbenches and the model's deck builder read
+       it, and the weights testbench prints the top-plate wires' share of the fixed capacitance.
+     - tests/test_model_bench.py checks every deck that joins two or more blocks for the include and
+       its instance and refuses a joined deck without either. Rows topplate_share, weight_sum and
+       model_agreement on the drawn core.
+   * - R5-4
+     - Reading cnv directly at a boundary turns a pulse every 20 clocks into 100 kS/s.
+     - breaks operation
+     - Every start comes from the cnv flop.
+     - Not built yet (cnv_input in the pending list).
+   * - R5-5
+     - Power at a rate counted the idle floor twice.
+     - misstates a figure
+     - Energy a conversion is the power at 200 kS/s less the idle power, over 200 kS/s.
+     - Not built yet (power_rate in the pending list).

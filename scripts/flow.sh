@@ -7,7 +7,9 @@ root=$PWD
 : "${FLOW_HOME:?FLOW_HOME must name the flow folder of OpenROAD-flow-scripts}"
 export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
 export TMPDIR=/tmp
-cores="${NUM_CORES:-$(nproc)}"
+# Two threads: on 8 cores eight took 674 CPU seconds against 400 and finished no sooner (284 s
+# against 268 s), with the same routed netlist and DEF.
+cores="${NUM_CORES:-2}"
 
 # a fresh run, so that no stale result survives a failed step
 work=$root/build/flow

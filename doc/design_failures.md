@@ -113,6 +113,22 @@ untied_substrate node. A substrate tap on the vss bus ties it to vss.
 Moving them apart, giving the bridge units pads instead of plates and bringing the exits in to columns 2
 and 8 brought it to 8.8 fF.
 
+**The drivers' unused gate contacts broke m1.6.** Each generated device's second gate contact was a
+met1 island under the minimum area. They are turned off in the generator (topc 0, botc 0).
+
+**Turning those contacts off moved the devices inside their generated cells.** Wires drawn on the old
+offsets broke li.3 and m1.2, and the DAC driver's well came apart from vref in LVS. Every pad
+position is now taken from a table measured on the generated GDS.
+
+**via1 on the drivers' widened drain pads failed via.5a.** The met1 landing is now 0.32 um tall.
+
+**The range driver's two MIM loads broke capm.2b, capm.11 and m3.3d.** Their separate bottom plates
+sat 0.5 um apart with met3 tracks 0.36 um away. The plates are one met3 sheet tied to vss, moved 1 um
+further from the tracks.
+
+**A second identical magic::gencell call returned no cell name.** Each device kind is generated once
+and placed again with getcell.
+
 ## Converter testbench
 
 **The converter's end levels read 0.5 LSB worse once vref came through the package.** The on-chip
