@@ -76,11 +76,4 @@ xcascode_hold cascode smp_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
 xreset mid smp_b vref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire loads (estimates)
-cwire_gate gate vss 3f
-cwire_top top vss 3f
-* met3 plate of the boost capacitor (about 4 fF) and the input wiring
-cwire_bottom bottom vss 8f
-cwire_out vout vss 2f
-
 .ends sar_bootstrap

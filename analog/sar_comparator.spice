@@ -19,9 +19,11 @@ xinp intp inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=1.74 as=0.
 xinn intn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=1.74 as=0.87 pd=13.16 ps=6.58
 
 * integrating capacitors
-* 30 fF a side sets the integration window and with it the pair's share of the noise
-xcip intp vss sky130_fd_pr__cap_mim_m3_1 w=3.75 l=3.75
-xcin intn vss sky130_fd_pr__cap_mim_m3_1 w=3.75 l=3.75
+* 20 fF a side plus about 14 fF of drawn wiring sets the integration window and with it the
+* pair's share of the noise. The capacitor was 31 fF before the block was drawn. The wiring
+* and the wider latch made the slow-corner decision 25 ns, so it was cut to bring that to 23.5 ns.
+xcip intp vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcin intn vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * regenerative latch
 * The pfets are lvt so that they take over before the integrating nodes reach the tail, which
@@ -30,8 +32,11 @@ xcin intn vss sky130_fd_pr__cap_mim_m3_1 w=3.75 l=3.75
 * At vcm = 0 the pair gives a gain of only 2 to 5 before it enters triode, so the latch nodes'
 * kT/C dominates the noise there. Width brings capacitance and transconductance together and
 * lowers that term, while added capacitance alone did not. Drains are the inner diffusion.
-xlatp latp latn intp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xlatn latn latp intn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* Their threshold mismatch, referred through that low gain, also sets how far the offset moves
+* between vcm = 0 and 0.05. At 16 um the drawn block's ff sample 2 moved it 1.54 mV, over the
+* 1.46 mV row, and 20 um brought it to 0.85 mV for 0.9 ns more decision time at ss.
+xlatp latp latn intp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xlatn latn latp intn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * nfets only finish the regeneration
 xlanp latp latn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlann latn latp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -61,12 +66,5 @@ xnpa outn resetb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244
 xnpb outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xnna outn resetb nmid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xnnb nmid outp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-
-* wire loads, estimates
-cwtail tail vss 2f
-cwintp intp vss 1f
-cwintn intn vss 1f
-cwlatp latp vss 1f
-cwlatn latn vss 1f
 
 .ends sar_comparator

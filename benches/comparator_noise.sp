@@ -21,9 +21,6 @@ xclocked inp inn clkc outp outn vddc 0 sar_comparator
 xloadp outp 0 0 vdd vdd nextp sky130_fd_sc_hd__buf_2
 xloadn outn 0 0 vdd vdd nextn sky130_fd_sc_hd__buf_2
 
-* latch difference, which ends each search step once it has regenerated
-blatched latched 0 v = v(xclocked.latn) - v(xclocked.latp)
-
 * test charges
 * A 90 ps pulse of differential current into the latch or the integrating nodes, just after
 * reset is released, leaves a known voltage on them, as the reset's kT/C noise does.
@@ -90,7 +87,7 @@ foreach holder $holders
 end
 
 * integration window at zero input
-* A 20 ps step limit moved the window by 0.1 ps against 5 ps, at a third of the run time.
+* A 20 ps step limit moved the window by 0.1 ps against 5 ps, and this transient took 1.4 s instead of 4.8 s.
 tran 5p 30n 0 20p
 let half = v(vdd)[0] / 2
 let released = v(vdd)[0] / 10
@@ -137,7 +134,7 @@ end
 * input-referred factors
 * Each test charge is set to leave 10 mV across its node pair. It is applied in both directions,
 * and half the change of the input offset over 10 mV refers that pair's noise to the input.
-save v(cm) v(vddc) v(outp) v(latched)
+save v(cm) v(vddc) v(outp)
 op
 let reference = v(cm)
 set common = "$&reference"
@@ -148,8 +145,6 @@ let integrating_current = $step * $integratingcap / pulse_area
 set latchcurrent = "$&latch_current"
 set integratingcurrent = "$&integrating_current"
 set searched = 0
-let settled_level = 0.9 * v(vddc)
-set settled = "$&settled_level"
 foreach case 1 2 3 4
   let latch_drive = $latchcurrent * (($case = 1) - ($case = 2))
   let integrating_drive = $integratingcurrent * (($case = 3) - ($case = 4))
@@ -164,20 +159,14 @@ foreach case 1 2 3 4
     set trialtext = "$&trial"
     alter vsourcep dc = $&positive
     alter vsourcen dc = $&negative
-
-    * The run stops once the latch has regenerated to 90% of the supply either way. latn
-    * winning is outp high, and the searches found the same offsets as when every step ran to
-    * 50 ns and read outp.
-    stop when v(latched) > $settled
-    stop when v(latched) < -$settled
     tran 20p 50n 0 0.2n
-    let decided = v(latched)[length(time) - 1]
-    if decided > 0
+    let middle = v(vddc)[0] / 2
+    let decided = v(outp)[length(time) - 1]
+    if decided > middle
       set high = "$trialtext"
     else
       set low = "$trialtext"
     end
-    delete all
     destroy
   end
   let found = ($low + $high) / 2

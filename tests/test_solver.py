@@ -11,6 +11,7 @@ from calibration.solver import SolverError, check_weights, load_word, nominal_we
 from calibration.synthetic import LSB, Converter, binary_weights, output_codes, sine, sndr_db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
 
 LEVEL = 512 * 10 ** (-1 / 20)
 FREQUENCY = 29 / 128
@@ -152,7 +153,8 @@ def test_w5_just_above_w6_is_accepted():
 
 
 def test_d4_exact_complement_of_d5_calibrates(monkeypatch):
-    words = record(drawn_converter(), 128)
+    weights = nominal_weights(os.path.join(CASES, "weights_d4_complements_d5.json"))
+    words = record(Converter.from_weights(weights, noise_mv=0.25, seed=11), 128)
     assert np.all(words[:, 7] == 1 - words[:, 6])
     result = solve(words, FREQUENCY, LEVEL)
     assert result.weights[6] == pytest.approx(2 * result.weights[7], rel=0.01)

@@ -170,6 +170,18 @@ were allowed a 2 ns step, which left their codes unchanged at tt and saved about
 The power testbench integrates the supply currents from the saved points, and at 2 ns the switching
 spikes were thinned out, so it stays at 0.5 ns.
 
+**A noise search that stopped each step once the latch had regenerated failed on the drawn
+comparator.** ngspice's `stop when` ended each of the search's transients at 90% of the supply,
+which gave the same offsets on the schematic and saved about a fifth of the noise testbench's time.
+On the extraction at ss and vcm 0.8 V, where some steps near the offset never regenerate within
+50 ns, a later step came back with a single time point and the run stopped on "indexing a scalar".
+The search runs every step to 50 ns again and reads outp.
+
+**Gear integration moved the power testbench's split between supply and reference.** Tried to save
+time, it read 3.61 uW from vdd and 1.36 uW from vref against 4.02 and 0.80 uW with the trapezoidal
+rule (tt, schematic comparator and switches), 0.15 uW more in all. The power testbench stays on the
+trapezoidal rule, while the converter testbench, whose codes did not move, uses Gear.
+
 ## CI
 
 **`make -j 3 all` broke the flow.** The jobserver reached the flow's own make through MAKEFLAGS, and
