@@ -104,7 +104,9 @@ xloadn outn 0 0 vdd vdd nextn sky130_fd_sc_hd__buf_2
 xwires top_p top_n mid_p mid_n clkc smp smp_b outp outn 0 sar_wires
 
 .control
-tran 0.1n 5625n
+* A 1 ns step limit left settle_lsb and step_mv unchanged at ss against 0.1 ns, in a quarter of
+* the time.
+tran 0.1n 5625n 0 1n
 let difference = v(top_p) - v(top_n)
 
 * C10 settling, 125 ns after its driver input crosses mid-supply

@@ -145,6 +145,8 @@ let integrating_current = $step * $integratingcap / pulse_area
 set latchcurrent = "$&latch_current"
 set integratingcurrent = "$&integrating_current"
 set searched = 0
+* The search's transients may step by up to 1 ns. Against 0.2 ns that moved noise_mv of the drawn
+* comparator by at most 0.1% (ff, tt and ss at vcm 0, ss at 0.8 V) and took a third off the run.
 foreach case 1 2 3 4
   let latch_drive = $latchcurrent * (($case = 1) - ($case = 2))
   let integrating_drive = $integratingcurrent * (($case = 3) - ($case = 4))
@@ -159,7 +161,7 @@ foreach case 1 2 3 4
     set trialtext = "$&trial"
     alter vsourcep dc = $&positive
     alter vsourcen dc = $&negative
-    tran 20p 50n 0 0.2n
+    tran 20p 50n 0 1n
     let middle = v(vddc)[0] / 2
     let decided = v(outp)[length(time) - 1]
     if decided > middle

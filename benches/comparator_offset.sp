@@ -42,6 +42,8 @@ set run_common = "$&reference"
 * One run keeps its mismatch draw, so all three searches see the same comparator.
 set found = 0
 set position = 0
+* The search's transients may step by up to 1 ns. Against 0.2 ns that moved the drawn comparator's
+* offsets by at most 12 uV and their change by at most 2 uV (tt and ff draws).
 foreach common $run_common 0 0.05
   set low = -0.064
   set high = 0.064
@@ -52,7 +54,7 @@ foreach common $run_common 0 0.05
     set trialtext = "$&trial"
     alter vsourcep dc = $&positive
     alter vsourcen dc = $&negative
-    tran 20p 50n 0 0.2n
+    tran 20p 50n 0 1n
     let half = v(vddc)[0] / 2
     let decided = v(outp)[length(time) - 1]
     if decided > half

@@ -81,13 +81,16 @@ LABELS = {
 # opening sentence of each block's layout paragraph
 DRAWN = {
     "sar_cdac": "The array is drawn common-centroid in Magic, and every bench that holds it simulates its extraction.",
-    "sar_comparator": "The StrongARM core is drawn mirrored about its centre line, with the SR latch and the "
-                      "output buffers below it.",
-    "sar_bootstrap": "The bootstrapped switch is one row of devices, each in its own guard ring, with the gates "
-                     "wired in a met2 channel above the row and the other terminals in a met3 channel below it.",
-    "sar_dac_driver": "The bottom-plate driver is a single inverter supplied from the reference.",
-    "sar_range_driver": "The range driver samples the input onto the bottom plate of C6 through a transmission "
-                        "gate and then drives that plate like the other DAC drivers.",
+    "sar_comparator": "The StrongARM core is mirrored about its centre line. The input pair sits in one row as "
+                      "dummy, A, B, B, A, dummy with the tail on the axis, the latch pfets and the integrating "
+                      "capacitors lie on both sides below it, and the SR latch and buffers sit outside the core.",
+    "sar_bootstrap": "The bootstrapped switch is one row of devices with the 12 x 12 um boost capacitor at its end. "
+                     "The main switch and its dummy are the same two-finger device, side by side, with their drains "
+                     "on one short bar.",
+    "sar_dac_driver": "The bottom-plate driver is one minimum inverter from the reference, with rails that abut when "
+                      "the twenty copies are placed side by side.",
+    "sar_range_driver": "The range driver is one row: the two late-clock inverters with their starving devices and "
+                        "MIM loads, the input transmission gate and the tri-state inverter from the reference.",
 }
 CELL_LINE = re.compile(r"\*\s*(?P<name>\w+)(?P<extracted>, extracted by \w+)?")
 

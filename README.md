@@ -153,8 +153,8 @@ designing, run one bench at one corner, for example
 
 | folder | contents |
 |---|---|
-| analog/ | one SPICE subcircuit a block, and the top level sar_adc.spice |
-| layout/ | the Magic script that draws sar_cdac, and the script of its picture |
+| analog/ | one SPICE subcircuit a block, the top level sar_adc.spice and the estimated wires between the blocks (sar_wires.spice) |
+| layout/ | the Magic script that draws each block, and the script of their pictures |
 | rtl/ | synthesisable SystemVerilog, with the generated reset-weight package |
 | model/ | the real-number model of the analog core, its testbench, and the model and agreement benches |
 | calibration/ | the least-squares weight solver and a behavioural converter for its tests |
