@@ -52,7 +52,7 @@ build/weights/sar_weights_pkg.sv: scripts/gen_weights.py benches/weights.sp meas
 # the drawn blocks, each from its Magic script; magic gets no stdin so that a script error ends the run
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl $(wildcard layout/common/*.tcl)
 	mkdir -p $(dir $@)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< \

@@ -31,69 +31,84 @@ belong to the co-simulated logic, so no ideal element stands between two analog 
 
 ## Results
 
-The figures below come from `signoff run signoff/sar_adc.toml -j 8` and
-`signoff run signoff/sar_cdac.toml -j 1` as `.ci/run` makes them, on a clean clone of e1fc8f5
-with an empty HOME (26.0 minutes on 8 cores; both end SIGNOFF PASS). Every block is on
-transistors with junction areas. The CDAC is drawn (layout/sar_cdac.tcl), and every bench that
-holds the array simulates its capacitance-only extraction, so the column "netlist" says
-"extracted array" there. The other blocks are schematics with estimated wire loads. signoff's own
-table labels these rows "schematic" or "configured", which is listed in `signoff/pending`.
-doc/datasheet.md gives every row with its minimum, typical and maximum.
+The figures below come from `.ci/run` on a clean clone of 673bbd3 with an empty HOME (27.0 minutes
+and 138.9 CPU minutes on 8 cores): `signoff run signoff/sar_adc.toml -j 8` and `signoff run
+signoff/NAME.toml -j 1` for each drawn block, all six ending SIGNOFF PASS. Every analog block is
+drawn in Magic (doc/layout.md), and every testbench simulates the blocks' capacitance-only
+extractions, so the column "netlist" says "extracted core" where a bench holds all five. The top
+level is not drawn, and the wires between the blocks are estimates in analog/sar_wires.spice.
+doc/datasheet.md gives every row with its minimum, typical and maximum, from the same runs.
 
 | row | limit | result | netlist | corner, bench |
 |---|---|---|---|---|
-| model_sndr, -1 dBFS near Nyquist after calibration, 3 mismatch draws | at least 58 dB | 58.89 dB worst (ff), 59.53 dB tt | model, extracted array | tt, ss, ff, model |
-| model_sndr_stretch (stretch) | at least 59.5 dB | 59.53 dB | model, extracted array | tt, model |
-| model_inl, code density of 2^17 samples | at most 1 LSB | 0.54 LSB worst (tt) | model, extracted array | tt, ss, ff, model |
-| model_short_record, 128-sample weights | within 1 dB | 0.04 dB worst (ss) | model, extracted array | tt, ss, ff, model |
-| model_short_record_70 (stretch) | within 1 dB | 0.40 dB worst (ff) | model, extracted array | tt, ss, ff, model |
-| model_agreement, calibrated weights loaded through tm 10 | at most 2 LSB | 1 LSB at every corner | extracted array against the model | tt, ss, ff, agreement |
-| levels_tt, eight DC levels with the reset weights | at most 4 LSB | 0.90 LSB | extracted array | tt, converter |
-| levels, the same at every corner | at most 4 LSB | 1.34 LSB worst (0.90 tt, 0.90 ss, 1.34 ff) | extracted array | tt, ss, ff, converter |
-| switch_sfdr, held value at the last decision | at least 70 dB | 103.6 dB | extracted array | ss at 85 C, switch |
-| switch_sfdr_extracted (signoff/sar_cdac.toml) | at least 70 dB | 103.1 dB | extracted array | ss at 85 C, switch |
-| comparator_decision, 0.5 mV, vcm 0 to 0.8 V | at most 25 ns | 18.3 ns worst, at vcm 0.8 V | schematic | ss, comparator |
-| comparator_noise, vcm 0 to 0.8 V, a .noise and kT/C estimate | at most 0.5 mV | 0.471 mV worst (0.281 tt, 0.185 ss), at vcm 0 | schematic | tt, ss, ff, comparator_noise |
-| power, analog plus routed logic at 200 kS/s | at most 60 uW | 43.3 uW (analog 4.17, logic 39.15) | extracted array, routed logic | tt, power |
+| model_sndr, -1 dBFS near Nyquist after calibration, 3 mismatch draws | at least 58 dB | 59.03 dB worst (ff), 59.52 dB tt | model, extracted core | tt, ss, ff, model |
+| model_sndr_stretch (stretch) | at least 59.5 dB | 59.52 dB | model, extracted core | tt, model |
+| model_inl, code density of 2^17 samples | at most 1 LSB | 0.83 LSB worst (tt) | model, extracted core | tt, ss, ff, model |
+| model_short_record, 128-sample weights | within 1 dB | 0.23 dB worst (ss) | model, extracted core | tt, ss, ff, model |
+| model_short_record_70 (stretch) | within 1 dB | 0.29 dB worst (ff) | model, extracted core | tt, ss, ff, model |
+| model_agreement, calibrated weights | at most 2 LSB | 1 LSB worst (ss), 0 at tt | extracted core against the model | tt, ss, ff, agreement |
+| levels_tt, eight DC levels with the reset weights | at most 4 LSB | 0.61 LSB | extracted core | tt, converter |
+| levels, the same at every corner | at most 4 LSB | 1.61 LSB worst (ss) | extracted core | tt, ss, ff, converter |
+| switch_sfdr, held value at the last decision | at least 70 dB | 101.6 dB | extracted core | ss at 85 C, switch |
+| comparator_decision, 0.5 mV, vcm 0 to 0.8 V | at most 25 ns | 23.4 ns worst, at vcm 0.8 V | extracted comparator | ss, comparator |
+| comparator_noise, vcm 0 to 0.8 V, a .noise and kT/C estimate | at most 0.5 mV | 0.428 mV worst (ff, vcm 0), 0.270 tt | extracted comparator | tt, ss, ff, comparator_noise |
+| power, analog plus routed logic at 200 kS/s | at most 60 uW | 45.3 uW (analog 5.53, logic 39.77) | extracted core, routed logic | tt, power |
 | logic_bench, failed checks around the model | 0 | 0 | RTL | logic_bench |
 | logic_reset, unknown outputs after reset in Icarus | 0 | 0 | RTL | logic_reset |
 | logic_route, routing and antenna violations | 0 | 0 | routed logic | logic_flow |
-| logic_setup, logic_hold, slow and fast Liberty with a 5% derate | at least 0 ns | 7.43 ns setup, 0.072 ns hold | routed logic | logic_flow |
+| logic_setup, logic_hold, slow and fast Liberty with a 5% derate | at least 0 ns | 7.40 ns setup, 0.092 ns hold | routed logic | logic_flow |
+
+Each drawn block's own configuration holds its locked row on its extraction:
+
+| row | limit | result | netlist | corner, configuration |
+|---|---|---|---|---|
+| switch_sfdr_extracted | at least 70 dB | 98.1 dB | extracted array, schematic switch | ss at 85 C, sar_cdac |
+| comparator_decision_drawn | at most 25 ns | 23.4 ns worst, at vcm 0.8 V | extracted comparator | ss, sar_comparator |
+| switch_sfdr_drawn | at least 70 dB | 99.9 dB | extracted switches and array | ss at 85 C, sar_bootstrap |
+| dac_settle_drawn | at most 0.1 LSB | 5.3e-5 LSB worst (ff) | extracted drivers and array | tt, ss, ff, sar_dac_driver |
+| range_gate_drawn | at most -70 dBc | -84.6 dBc worst (ss) | extracted range driver | tt, ss, ff, sar_range_driver |
 
 The model calibrates with the least-squares solver (calibration/solver.py) on its own records at
 the tester's frequency and level (doc/tester_procedure.md) and takes its parameters from block
-simulations that each run makes at its own corner and draw (doc/model.md). Offset before
-calibration is reported, -4.9 to 0.4 LSB over the nine draws.
+simulations that each run makes at its own corner and draw, with every block from the run's
+netlist (doc/model.md). Offset before calibration is reported, -4.1 to 6.3 LSB over the nine draws.
 
 The project's own rows hold at every corner:
 
 | row | limit | result | netlist | corner, bench |
 |---|---|---|---|---|
-| weight_sum, worse side, 3 mismatch samples | at least 512.5 LSB | 520.03 LSB worst (ff) | extracted array | tt, ss, ff, weights |
-| topplate_share, fixed top-plate capacitance over CT, 3 samples | at most 2% | 1.51% worst (ff), 1.35% tt, 1.21% ss | extracted array | tt, ss, ff, weights |
-| comparator_offset_change, vcm 0 against 0.05 V, 3 samples | at most 1.46 mV | 1.08 mV worst (ff) | schematic | tt, ss, ff, comparator_offset |
-| reference_droop, vref error at a decision through the package | at most 0.1 LSB | 0.070 LSB worst (ss) | extracted array | tt, ss, ff, converter |
-| topplate_distortion, and the same over 3 samples | at most 0.18 mV | 0.031 mV worst (ff, 85 C) | extracted array | tt, ss, ff at -20 and 85 C, topplate_charge |
-| bridge_node_low, bridge_node_high in hold | -0.1 to 1.6 V | 0.359 to 1.507 V | extracted array | tt, ss, ff, converter |
-| bridge_node_headroom, below vdd through reset | at least 0 V | 0.168 V worst (ss) | extracted array | tt, ss, ff, converter |
-| first_conversion_flagged, comparator_sign | 0 | 0 | | converter, comparator |
+| weight_sum, worse side, 3 mismatch samples | at least 512.5 LSB | 517.95 LSB worst (ff) | extracted core | tt, ss, ff, weights |
+| topplate_share, fixed top-plate capacitance over CT, 3 samples | at most 2% | 1.83% worst (ff), 1.62% tt | extracted core | tt, ss, ff, weights |
+| comparator_offset_change, vcm 0 against 0.05 V, 3 samples | at most 1.46 mV | 0.76 mV worst (ff) | extracted comparator | tt, ss, ff, comparator_offset |
+| reference_droop, vref error at a decision through the package | at most 0.1 LSB | 0.069 LSB worst (ss) | extracted core | tt, ss, ff, converter |
+| topplate_distortion, and the same over 3 samples | at most 0.18 mV | 0.031 mV worst (tt, 85 C) | extracted core | tt, ss, ff at -20 and 85 C, topplate_charge |
+| bridge_node_low, bridge_node_high in hold | -0.1 to 1.6 V | 0.385 to 1.506 V | extracted core | tt, ss, ff, converter |
+| bridge_node_headroom, below vdd through reset | at least 0 V | 0.161 V worst (ss) | extracted core | tt, ss, ff, converter |
+| first_conversion_flagged, comparator_sign | 0 | 0 | extracted core, extracted comparator | converter, comparator |
 
-Stretch rows that only report: the comparator offset at 0.75 V is -1.9 to 10.4 mV over the nine
-draws and 15 mV at most at vcm 0, and the held offset of the switches and arrays is -25 to 95 uV.
-The drawn array is 149.2 by 72.9 um (0.0109 mm2, against a 0.03 mm2 budget). Its drc, lvs and pex
-pass, and the planted fault cdac_centroid_slip is caught by lvs (`SIGNOFF PASS` for sar_cdac).
-The planted faults of signoff/sar_adc.toml are comparator_swapped_inputs (caught by
-comparator_sign), switch_drain_area (a drain area 45 times too large on the sampling switch,
+Stretch rows that only report: the comparator offset is -17.8 to 11.4 mV at vcm 0.75 V and -17.9
+to 11.6 mV at vcm 0 over the nine draws, and the held offset of the switches and arrays is -192 to
+26 uV. The blocks' areas are in doc/layout.md (the array 0.0109 mm2 against a 0.03 mm2 budget, the
+whole core about 0.0131 mm2 without the top-level wiring). Each block's drc, lvs and pex pass in its
+own configuration. The planted faults are cdac_centroid_slip (a unit of the array moved, caught by
+lvs in sar_cdac), comparator_finger_strap (one input finger's drain on the wrong side, caught by
+lvs in sar_comparator), comparator_swapped_inputs (the comparator's inputs swapped at the top
+level, caught by levels_tt), topplate_wire_typo (the top-plate wire estimates typed as 20 fF,
 caught by model_inl) and logic_commit_early (a bank that commits after 191 bits, caught by
 logic_bench).
 
-Codes of the converter bench at tt, with the reset weights (`make convert`, the main job):
+Note that the comparator's schematic alone now reads 0.505 mV of noise at ff and vcm 0, over the
+0.5 mV row, because it lacks the drawn wiring that the extraction carries. The rows are judged on
+the extraction.
+
+Codes of the converter bench at tt, with the reset weights (`make convert`, the main job), from the
+same run:
 
 | level | differential input (V) | code | error (LSB) |
 |---|---|---|---|
 | 1 | -1.470 | 10 | -0.24 |
-| 2 | -1.083 | 143 | 0.66 |
-| 3 | -0.612 | 304 | 0.90 |
+| 2 | -1.083 | 142 | -0.34 |
+| 3 | -0.612 | 303 | -0.10 |
 | 4 | -0.147 | 462 | 0.18 |
 | 5 | 0.038 | 525 | 0.03 |
 | 6 | 0.527 | 692 | 0.12 |
@@ -103,9 +118,10 @@ Codes of the converter bench at tt, with the reset weights (`make convert`, the 
 The error is the code less 512 + vin/LSB with LSB = 2.93 mV and vin referred to the bench's
 reference, so it contains offset and gain error.
 
-Reset weights come from a tt simulation of the loaded, extracted array (`make weights`). CT is
-1.12 pF a side with a 15.7 fF unit, the fixed part of the top plate is 1.34% of it, and the weights
-sum to 521.2 LSB, so the output covers the full ±1.5 V range. The generated package
+Reset weights come from a tt simulation of the loaded array with every block extracted (`make
+weights`). CT is 1.12 pF a side with a 15.7 fF unit, the fixed part of the top plate is 1.62% of it
+(2 fF a plate of it the estimated wires), and the weights sum to 519.5 LSB, so the output covers
+the full ±1.5 V range. The generated package
 rtl/sar_weights_pkg.sv and its record rtl/sar_weights_pkg.json are committed with their generator,
 scripts/gen_weights.py, and signoff rebuilds and compares the package.
 
@@ -124,8 +140,8 @@ last line (OPEN, PARTIAL, FAIL or ERROR) is not a sign-off, and the open items s
 `signoff/pending`.
 
 Set up a fresh machine (as root, it also installs Debian's make) and run the main job, which
-draws the array and converts the eight DC levels through the whole converter at tt on its
-extraction, and prints the codes:
+draws every block and converts the eight DC levels through the whole converter at tt on its
+extractions, and prints the codes:
 
 ```
 scripts/setup.sh && make convert
@@ -137,15 +153,17 @@ Pass the tests:
 make test
 ```
 
-`.ci/run` draws the array and starts `signoff run` on signoff/sar_cdac.toml, then calls
-`make -j 4 all test` (logic, model, array, reset weights, the routed logic, and the tests beside
-them), and runs `signoff run` whole on signoff/sar_adc.toml. On 8 cores a clean clone took 26.0
-minutes (e1fc8f5): 4.3 to build and test, 18.9 for the spec check and 2.7 for the planted faults.
-Later clean clones took 28.5 minutes (503025d, notes only) and 29.3 minutes (9ba3783, block
-results taken by name) with the same figures, as the same work took 184 to 187 CPU minutes against
-169; the agreement bench, 8.5 to 11.7 minutes a corner, sets the spec check, and the margin under
-30 minutes is small.
-After both runs, `make datasheet` regenerates doc/datasheet.md and its curves from them. While
+`.ci/run` draws every block and starts `signoff run` on each block's configuration at a lower
+priority, then calls `make -j 4 all test` (logic, model, layouts, extractions, reset weights, the
+routed logic, and the tests beside them), runs `signoff run` whole on signoff/sar_adc.toml, and
+prints its own CPU time at its end. On 8 cores a clean clone of 673bbd3 took 27.0 minutes and 138.9
+CPU minutes: about 5.4 minutes to build and test (the flow, on two threads, 312 s), 16.4 for the
+converter's spec check and 5.3 for its planted faults. Most of the CPU time goes to the model
+bench's twelve runs (38 minutes, the comparator noise searches the largest part), the agreement
+bench (20), the converter testbench (14), the power testbench (9), the model fault (9) and the
+three switch runs (14 in all). On a two-core machine the same work comes to about 70 minutes.
+After all six runs, `make datasheet` regenerates doc/datasheet.md, its curves and the layout
+pictures from them. While
 designing, run one bench at one corner, for example
 `signoff sim signoff/sar_adc.toml comparator --corner ss --at vcm=0.15`.
 

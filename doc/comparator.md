@@ -31,8 +31,8 @@ except the losing latch node, so nothing draws current until the next reset apar
 |---|---|---|
 | tail | pfet_01v8, 0.5/1 um | about 12 uA at tt (7 uA at ss, 17 uA at ff), low enough that the pair runs near weak inversion |
 | input pair | pfet_01v8_lvt, 6/0.35 um, two fingers | headroom at vcm = 0.8 V, kept small for the top-plate load and kickback |
-| integrating capacitors | cap_mim_m3_1, 3.75 um square (30 fF) | set the window and the pair's share of the noise |
-| latch pfets | pfet_01v8_lvt, 16/0.35 um, two fingers | lower the latch nodes' kT/C as referred to the input |
+| integrating capacitors | cap_mim_m3_1, 3 um square (20 fF, about 34 fF with the drawn wiring) | set the window and the pair's share of the noise |
+| latch pfets | pfet_01v8_lvt, 20/0.35 um, two fingers | lower the latch nodes' kT/C as referred to the input, and hold the offset change between vcm 0 and 0.05 V |
 | latch nfets | nfet_01v8, 1/0.15 um | finish the regeneration |
 | reset nfets | nfet_01v8, 0.5/0.15 um | clear about 40 fF well inside the 125 ns reset phase |
 
@@ -112,6 +112,13 @@ remove, while a constant offset is only reported. The limit is half an LSB (2.93
 every code.
 
 ## Results
+
+The comparator is now drawn (doc/layout.md), and its rows are judged on the extraction. Drawing
+it cut the integrating capacitors from 30 to 20 fF and widened the latch pfets from 16 to 20 um.
+On the extraction, in the clean-clone CI of 673bbd3, the decision takes 23.4 ns at worst (ss, vcm
+0.8 V), the noise is 0.428 mV at worst (ff, vcm 0) and 0.270 mV at tt and vcm 0, and the offset
+change between vcm 0 and 0.05 V is 0.76 mV at worst. The rest of this section is the record of the
+schematic before it was drawn.
 
 Schematic with junction areas and wire-load estimates, at the specification's corners (ss at 1.71 V
 and -20 C, tt at 1.8 V and 27 C, ff at 1.89 V and 85 C). Decision time is the worst over both signs,

@@ -113,6 +113,43 @@ untied_substrate node. A substrate tap on the vss bus ties it to vss.
 Moving them apart, giving the bridge units pads instead of plates and bringing the exits in to columns 2
 and 8 brought it to 8.8 fF.
 
+**Integer division in the comparator script shorted latp and latn to vss.** In Tcl, `$w/2` with
+w = 1 is 0, so strips were drawn through the gate. Every half-width now divides by 2.0.
+
+**Devices generated with gate contacts on one side sit off their cell's origin.** The generator
+centres the device together with its contacts, so the diffusion lies 0.155 um (nfet) or 0.18 um
+(pfet) off. Each cell is placed with that offset.
+
+**The first drawn comparator had a 2.5 mV systematic offset at vcm 0 and three wrong decisions at ss
+and vcm 0.8 V.** clkb coupled 0.2 fF more to latp than to latn, and the tail and clkb wiring sat off
+the axis. Mirror-ordered channels with vdd shields, the tail turned onto the axis, a symmetric pair
+of clkb risers and the ABBA drain orientation brought the offset to 0.02 mV.
+
+**The drawn comparator's slow-corner decision took 25.3 to 25.6 ns.** The drawn wiring puts about
+14 fF on each integrating node and 11 fF on each latch node against 1 fF estimates. Moving the
+integrating capacitors over the latch pfets and shortening the tracks gave 24.9 ns, and cutting the
+capacitors from 31 to 20 fF gave 23.4 ns. The noise row holds on the extraction (0.428 mV at ff and
+vcm 0), which the wiring keeps low, while the schematic alone now reads 0.505 mV there.
+
+**One ff mismatch draw of the drawn comparator moved its offset 1.54 mV between vcm 0 and 0.05 V.**
+The latch pfets' threshold mismatch drives it. Widening them from 16 to 20 um brought the worst of
+the nine draws to 0.76 mV, for about 0.9 ns more decision time.
+
+**The switch's first routing put 6.1 fF on the top plate, unbalanced between vin and vinx.** The
+pair's drains ran down the met3 channel beside the source stubs. Drains on a bar above the row, li
+strips on the main pair and 0.8 um between the main switch and the dummy brought it to 1.72 fF,
+0.34 fF to each input.
+
+**The first extracted switch gave 94.2 dB of SFDR against 103.1 dB on the schematic.** Long channel
+wiring on drive (10.6 fF), cascode (11.2 fF) and hold (6.3 fF), which time the hold edge, and 4.1 fF
+between the smp and smp_b tracks caused it. Neither the gate and boost-capacitor loads nor the
+couplings to the input did. Those nodes moved to short bars, smp and smp_b were kept 1.8 um apart
+with the supplies between, and the bridge-node reset moved to the end of the row (99.9 dB).
+
+**The switch's top-plate landing broke capm.2b and capm.11.** Magic took a painted met3 tab on the
+boost capacitor's bottom plate as unrelated met3. The landing moved 1.5 um out, and the bottom plate
+is contacted by via2 under its margin.
+
 **The drivers' unused gate contacts broke m1.6.** Each generated device's second gate contact was a
 met1 island under the minimum area. They are turned off in the generator (topc 0, botc 0).
 
@@ -183,6 +220,20 @@ rule (tt, schematic comparator and switches), 0.15 uW more in all. The power tes
 trapezoidal rule, while the converter testbench, whose codes did not move, uses Gear.
 
 ## CI
+
+**The planted schematic faults stopped reaching any simulation once every block was drawn.**
+comparator_swapped_inputs patched the comparator's schematic and switch_drain_area the switch's,
+but every testbench now simulates their extractions. The circuit faults moved to the parts that stay
+schematic: the comparator's inputs swapped at the top level (caught by levels_tt) and the top-plate
+wire estimates typed as 20 fF (caught by model_inl, 10.7 LSB at tt). A 20 fF typo on one plate alone
+was tried first and left INL at 0.39 LSB, because a difference between the plates is a gain and an
+offset that calibration removes, and a 2 pF typo made the solver refuse the record.
+
+**CI took 166 CPU minutes and 29.9 minutes with all five blocks drawn.** A clean clone of c339078
+spent 51 CPU minutes in the twelve model runs, 40 of them in the comparator noise searches, whose
+extracted comparator runs slower than the schematic. The search's transients now step by up to
+1 ns, the offset searches and the settling testbench likewise, and the block sign-offs run at a
+lower priority than the build and the converter's sign-off.
 
 **`make -j 3 all` broke the flow.** The jobserver reached the flow's own make through MAKEFLAGS, and
 its floorplan step stopped with "No rule to make target 2_1_floorplan.sdc". scripts/flow.sh now

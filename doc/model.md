@@ -50,8 +50,11 @@ comparator's benches at 0, 0.05, 0.15, 0.45, 0.75 and 0.8 V, and n is a seeded G
 
 Each run of the model bench simulates these decks itself with the run's header, so the same
 mismatch sample that signoff draws for the run sets the array, the switch and the comparator.
-The array is the extracted netlist that signoff passes to the run. The schematic blocks are read
-from analog/, as the deck benches read them. The block simulations of a run are independent, so
+Every block comes from the netlist that signoff passes to the run, where the bench's cell key
+lists all five, so each drawn block arrives as its extraction, and the deck builder
+(model/blocks.py) refuses a netlist that lacks one. The top level and the estimated wires between
+the blocks are read from analog/, and a deck that joins two or more blocks without the wires is
+refused. The block simulations of a run are independent, so
 they run side by side, each ngspice on one thread in its own folder: one always, and up to six
 while the machine has idle cores.
 
@@ -86,8 +89,12 @@ it as white and independent from one decision to the next.
 
 The agreement bench (model/agreement.py) runs the same block simulations at its corner, without the
 noise benches, and calibrates the noiseless model on a 4096-sample record at the tester's
-frequency. The load word then goes into the whole converter on transistors through tm 10
+frequency. At tt the load word then goes into the whole converter on transistors through tm 10
 (benches/agreement.sp, the converter testbench with sdi and tm1 driven), and the eight levels of
-the converter testbench are converted from conversion 10, the first after the commit. The model converts the same levels with
+the converter testbench are converted from conversion 10, the first after the commit. The load
+takes about half of that transient, so it is shown at tt alone. At ss and ff the bench writes a
+weight package with the calibrated weights as reset weights, compiles the co-simulated logic with
+it into the run folder, and runs the converter testbench itself, which converts the levels from
+conversion 1. The product's RTL is the same in both cases. The model converts the same levels with
 the same word and no noise, because the transient on transistors has none. max_diff_lsb is the
 largest code difference over the eight levels.
