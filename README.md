@@ -161,7 +161,10 @@ CPU minutes: about 5.4 minutes to build and test (the flow, on two threads, 312 
 converter's spec check and 5.3 for its planted faults. Most of the CPU time goes to the model
 bench's twelve runs (38 minutes, the comparator noise searches the largest part), the agreement
 bench (20), the converter testbench (14), the power testbench (9), the model fault (9) and the
-three switch runs (14 in all). On a two-core machine the same work comes to about 70 minutes.
+three switch runs (14 in all). On a two-core machine the same work comes to about 70 minutes. A
+later clean clone, of 4b7c99f (documents, and the drivers' scripts sharing their drawing
+procedures with the same extractions), gave every figure again in 25.9 minutes and 133.3 CPU
+minutes.
 After all six runs, `make datasheet` regenerates doc/datasheet.md, its curves and the layout
 pictures from them. While
 designing, run one bench at one corner, for example

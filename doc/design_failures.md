@@ -233,7 +233,9 @@ offset that calibration removes, and a 2 pF typo made the solver refuse the reco
 spent 51 CPU minutes in the twelve model runs, 40 of them in the comparator noise searches, whose
 extracted comparator runs slower than the schematic. The search's transients now step by up to
 1 ns, the offset searches and the settling testbench likewise, and the block sign-offs run at a
-lower priority than the build and the converter's sign-off.
+lower priority than the build and the converter's sign-off. A clean clone of 673bbd3 then took 27.0
+minutes and 138.9 CPU minutes, and one of 4b7c99f 25.9 minutes and 133.3 CPU minutes, with the same
+figures.
 
 **`make -j 3 all` broke the flow.** The jobserver reached the flow's own make through MAKEFLAGS, and
 its floorplan step stopped with "No rule to make target 2_1_floorplan.sdc". scripts/flow.sh now
