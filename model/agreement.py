@@ -7,8 +7,8 @@ import sys
 
 import numpy as np
 
-from measure.converter import conversions
 from calibration.package import package_text
+from measure.converter import conversions
 from measure.waveform import MeasureError, read_wrdata, report
 from model import blocks
 from model.bench import (BenchError, CALIBRATION_FREQUENCY, CALIBRATION_LEVEL, CALIBRATION_PHASES, VCM,
