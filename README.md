@@ -164,7 +164,8 @@ bench (20), the converter testbench (14), the power testbench (9), the model fau
 three switch runs (14 in all). On a two-core machine the same work comes to about 70 minutes. A
 later clean clone, of 4b7c99f (documents, and the drivers' scripts sharing their drawing
 procedures with the same extractions), gave every figure again in 25.9 minutes and 133.3 CPU
-minutes.
+minutes, and one of c4c7974 in 27.4 minutes and 144.1 CPU minutes, so the margin under 150 CPU
+minutes is small on a slower machine.
 After all six runs, `make datasheet` regenerates doc/datasheet.md, its curves and the layout
 pictures from them. While
 designing, run one bench at one corner, for example
