@@ -1,6 +1,7 @@
 """The SystemVerilog package that holds a set of weights as the logic's reset weights."""
 
-EVALUATIONS = 12
+from measure.weights import EVALUATIONS
+
 FRACTION_BITS = 6
 
 

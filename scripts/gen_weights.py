@@ -14,7 +14,7 @@ sys.path.insert(0, ROOT)
 
 from measure.weights import (EVALUATIONS, LSB, WeightError, figures, hold_gain,  # noqa: E402
                              parse_held, steps_from_held, weights_from_steps)
-from calibration.package import package_text  # noqa: E402
+from calibration.package import FRACTION_BITS, package_text  # noqa: E402
 from model.blocks import BLOCKS, BlockError, compose  # noqa: E402
 
 DECK = os.path.join(ROOT, "benches", "weights.sp")
@@ -27,7 +27,6 @@ HEADER = """.lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vdd=1.8 vref={vref} vcm=0.75
 """
-FRACTION_BITS = 6
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
