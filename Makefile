@@ -11,7 +11,7 @@ KIT_MODELS := $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 CIRCUITS := $(wildcard analog/*.spice)
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
-.PHONY: all rtl model logic weights layout extract png test convert signoff datasheet crossings clean flow
+.PHONY: all rtl model logic weights layout extract png test convert power_rate signoff datasheet crossings clean flow
 
 all: rtl model layout weights flow
 
@@ -87,6 +87,21 @@ test: rtl
 # main job: the eight DC levels through the whole converter at tt
 convert: rtl layout
 	signoff sim signoff/sar_adc.toml converter --corner tt
+
+# power with cnv pulsed every 40 clocks (100 kS/s) on transistors at tt, outside CI, against the
+# line computed from the idle power and energy that a power run at tt printed (POWER_LOG)
+POWER_LOG ?= build/signoff/sar_adc/spec/power/tt/post.log
+RATE_CONFIG := build/power_rate/sar_adc_rate.toml
+RATE_LOG := build/signoff/sar_adc_rate.sim.power_rate/spec/power_rate/tt/post.log
+
+power_rate: rtl layout flow
+	test -s $(POWER_LOG) || { echo "no power run at tt in $(POWER_LOG); set POWER_LOG"; exit 1; }
+	mkdir -p $(dir $(RATE_CONFIG))
+	{ echo 'name = "sar_adc_rate"'; cat signoff/sar_adc.toml; \
+	  printf '\n[[bench]]\nname = "power_rate"\ndeck = "benches/power_rate.sp"\npost = "python3 -m measure.power rate"\nminutes = 40\n'; \
+	} > $(RATE_CONFIG)
+	signoff sim $(RATE_CONFIG) power_rate --corner tt
+	$(PYTHON) -m measure.power line $(POWER_LOG) $(RATE_LOG)
 
 signoff: all
 	signoff run signoff/sar_adc.toml

@@ -2,7 +2,7 @@
 
 .include sar_wires.spice
 
-.subckt sar_adc vip vin vref clk rst_n tm1 tm0 sdi dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2
+.subckt sar_adc vip vin vref clk rst_n tm1 tm0 sdi cnv dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2
 + dout1 dout0 dv sdo vdd vss
 
 * sampling switches
@@ -48,14 +48,15 @@ xbuf_rst rst_n vss vss vdd vdd rst_n_i sky130_fd_sc_hd__buf_1
 xbuf_tm1 tm1 vss vss vdd vdd tm1_i sky130_fd_sc_hd__buf_1
 xbuf_tm0 tm0 vss vss vdd vdd tm0_i sky130_fd_sc_hd__buf_1
 xbuf_sdi sdi vss vss vdd vdd sdi_i sky130_fd_sc_hd__buf_1
+xbuf_cnv cnv vss vss vdd vdd cnv_i sky130_fd_sc_hd__buf_1
 xbuf_outp outp vss vss vdd vdd outp_i sky130_fd_sc_hd__buf_2
 xbuf_outn outn vss vss vdd vdd outn_i sky130_fd_sc_hd__buf_2
 
-aread [clk_i rst_n_i outp_i outn_i tm1_i tm0_i sdi_i]
-+ [d_clk d_rst_n d_outp d_outn d_tm1 d_tm0 d_sdi] sar_adc_read
+aread [clk_i rst_n_i outp_i outn_i tm1_i tm0_i sdi_i cnv_i]
++ [d_clk d_rst_n d_outp d_outn d_tm1 d_tm0 d_sdi d_cnv] sar_adc_read
 
 * logic
-alogic [d_clk d_rst_n d_outp d_outn d_tm1 d_tm0 d_sdi]
+alogic [d_clk d_rst_n d_outp d_outn d_tm1 d_tm0 d_sdi d_cnv]
 + [d_smp d_clkc d_gp10 d_gp9 d_gp8 d_gp7 d_gp6 d_gp5 d_gp4 d_gp3 d_gp2 d_gp1 d_gp0
 + d_gn10 d_gn9 d_gn8 d_gn7 d_gn6 d_gn5 d_gn4 d_gn3 d_gn2 d_gn1 d_gn0
 + d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_dv d_sdo]

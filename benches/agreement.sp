@@ -31,6 +31,7 @@ xrreset rst_src rst_n 0 sky130_fd_pr__res_high_po_5p73 l=1
 xrtm1 tm1_src tm1 0 sky130_fd_pr__res_high_po_5p73 l=1
 xrtm0 0 tm0 0 sky130_fd_pr__res_high_po_5p73 l=1
 xrsdi sdi_src sdi 0 sky130_fd_pr__res_high_po_5p73 l=1
+xrcnv vdd cnv 0 sky130_fd_pr__res_high_po_5p73 l=1
 
 * Conversion j runs from 2.125 + 5 j us. Conversions 0 to 9 cover reset and the load; the bank
 * takes the word where conversion 10 begins, and conversions 10 to 17 convert the levels, each
@@ -49,7 +50,7 @@ vin_src in_src 0 pwl(0 {vcm-d1/2} 57.220u {vcm-d1/2} 57.230u {vcm-d2/2} 62.220u 
 xrip ip_src vip 0 sky130_fd_pr__res_high_po_1p41 l=1
 xrin in_src vin 0 sky130_fd_pr__res_high_po_1p41 l=1
 
-xadc vip vin vref clk rst_n tm1 tm0 sdi dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
+xadc vip vin vref clk rst_n tm1 tm0 sdi cnv dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 + dv sdo vdd 0 sar_adc
 
 * output pins see a pad-like load

@@ -3,7 +3,7 @@
 `timescale 1ns/1ps
 
 module sar_cosim (
-  input  wire [6:0]  logic_in,
+  input  wire [7:0]  logic_in,
   output wire [23:0] control_out,
   output wire [11:0] data_out
 );
@@ -17,12 +17,13 @@ module sar_cosim (
   wire        sdo;
 
   sar_logic logic_core (
-    .clk     (logic_in[6]),
-    .rst_n   (logic_in[5]),
-    .comp_p  (logic_in[4]),
-    .comp_n  (logic_in[3]),
-    .tm      (logic_in[2:1]),
-    .sdi     (logic_in[0]),
+    .clk     (logic_in[7]),
+    .rst_n   (logic_in[6]),
+    .comp_p  (logic_in[5]),
+    .comp_n  (logic_in[4]),
+    .tm      (logic_in[3:2]),
+    .sdi     (logic_in[1]),
+    .cnv     (logic_in[0]),
     .smp     (smp),
     .clkc    (clkc),
     .drive_p (drive_p),

@@ -229,8 +229,15 @@ bring it.
      - The reset weights score within 0.15 dB of the calibrated weights at every corner and draw,
        so no row shows calibration recovering an error that the reset weights do not know.
      - leaves the technique unshown
-     - A stress run in the model bench with an added bridge-node parasitic and unit mismatch.
-     - Not built yet; it is listed in the pending list under stress_calibration.
+     - Each run of the model bench also converts a stressed copy of its array: 20% of the LSB
+       array more capacitance to ground on each bridge node and a unit mismatch of 1% (1%/sqrt(n)
+       for n units), drawn with fixed seeds and applied to the couplings and CT that the block
+       simulations give, never to the circuit. The reset weights score 49.2 to 50.0 dB on it, and
+       the weights fitted to its own 4096- and 128-sample records 59.19 to 60.07 dB (signoff sim of
+       the model bench at tt, ss and ff, samples 1 to 3).
+     - Row stress_calibration (the lower of the two calibrated figures, at least 58 dB at tt, ss
+       and ff over three draws), with stress_sndr_reset_weights_db printed beside it. Real-number
+       model, section Stressed array.
    * - R4-4
      - The noiseless SNDR is 59.84 to 59.96 dB, so the stretch row at tt holds by a few hundredths
        of a dB and comparator noise at the fine decisions sets the margin.

@@ -29,9 +29,14 @@ export PLACE_DENSITY = 0.55
 export OR_SEED = 7
 
 # clock tree
-# At 4 MHz the tree needs no strength. CTS picks clkbuf_16 by default, and the clock network
-# then drew nearly twice the power. We also skip balancing the insertion delay of the gated
-# banks, because it adds delay buffers to the branch that toggles in every mode to match branches
-# that are quiet in mode 00. The few paths between the two have half a period to spare.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay \
-                  -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4}
+# At 4 MHz the tree needs no strength, so the smallest clock buffers serve and CTS adds no dummy
+# loads. Only the free clock and the staging, bank and count clocks get a tree. Each other gated
+# clock drives its flops and gates straight from its gating cell, because a tree of three buffers
+# on such a net drew more power than the flops it clocked. We also skip balancing the insertion
+# delay of the gated clocks, because it adds delay buffers to the branch that toggles in every mode
+# to match branches that are quiet in mode 00. The few paths between the two have half a period to
+# spare.
+export CTS_ARGS = -clk_nets {clk staging_clk bank_clk count_clk} \
+                  -sink_clustering_enable -repair_clock_nets -no_insertion_delay -dont_use_dummy_load \
+                  -buf_list {sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2} \
+                  -root_buf sky130_fd_sc_hd__clkbuf_1

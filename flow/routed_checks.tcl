@@ -16,20 +16,35 @@ proc figure { name value } {
 figure setup_slack_ns [expr {[sta::worst_slack_cmd max] * 1e9}]
 figure hold_slack_ns [expr {[sta::worst_slack_cmd min] * 1e9}]
 
-# enable of the comparator clock's gating cell against its clock
+# each gating cell's enable against its clock
+# A gate counts as timed only if its enable has both a setup and a hold check.
 set gates [get_cells -filter "ref_name =~ sky130_fd_sc_hd__dlclkp*" *]
 figure gating_cells [llength $gates]
-set enables [get_pins -of_objects $gates -filter "direction == input"]
-foreach {check delay} {setup max hold min} {
-  set worst ""
-  foreach path [find_timing_paths -to $enables -path_delay $delay -group_path_count 1000] {
-    set slack [get_property $path slack]
-    if {$worst eq "" || $slack < $worst} {
-      set worst $slack
+set worst(max) ""
+set worst(min) ""
+set timed 0
+foreach gate $gates {
+  set checks 0
+  foreach delay {max min} {
+    set paths [find_timing_paths -to [get_pins -of_objects $gate -filter "name == GATE"] -path_delay $delay]
+    if {[llength $paths] > 0} {
+      incr checks
+    }
+    foreach path $paths {
+      set slack [get_property $path slack]
+      if {$worst($delay) eq "" || $slack < $worst($delay)} {
+        set worst($delay) $slack
+      }
     }
   }
-  if {$worst ne ""} {
-    figure gating_${check}_slack_ns $worst
+  if {$checks == 2} {
+    incr timed
+  }
+}
+figure gating_timed $timed
+foreach {check delay} {setup max hold min} {
+  if {$worst($delay) ne ""} {
+    figure gating_${check}_slack_ns $worst($delay)
   }
 }
 

@@ -16,9 +16,9 @@ set_timing_derate -late 1.05
 set_input_delay -max 30 -clock clk [get_ports {comp_p comp_n}]
 set_input_delay -min 0 -clock clk [get_ports {comp_p comp_n}]
 
-# tester inputs
-set_input_delay -max 50 -clock clk [get_ports {tm[*] sdi}]
-set_input_delay -min 0 -clock clk [get_ports {tm[*] sdi}]
+# tester inputs and cnv, all driven on the rising edge
+set_input_delay -max 50 -clock clk [get_ports {tm[*] sdi cnv}]
+set_input_delay -min 0 -clock clk [get_ports {tm[*] sdi cnv}]
 
 # Reset is asserted at once and released through the two-flop synchroniser.
 set_false_path -from [get_ports rst_n]
@@ -35,6 +35,6 @@ set_output_delay -min 0 -clock clk [get_ports {dout[*] dv sdo}]
 
 # boundary
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports clk]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n comp_p comp_n tm[*] sdi}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n comp_p comp_n tm[*] sdi cnv}]
 set_load 0.01 [get_ports {drive_p[*] drive_n[*] smp clkc}]
 set_load 0.05 [get_ports {dout[*] dv sdo}]

@@ -1,4 +1,4 @@
-// Mode-00 activity of the routed sar_logic for its power report
+// Mode-00 activity of the routed sar_logic for its power report, at 200 kS/s, with cnv pulses, or in idle
 `timescale 1ns/1ps
 
 module sar_logic_activity_tb;
@@ -10,9 +10,13 @@ module sar_logic_activity_tb;
   localparam real DECISION_DELAY = 25.0;
   localparam real PI = 3.141592653589793;
 
-  // conversions in the record and sine cycles in them, overridden with -P
+  // record, overridden with -P
+  // CNV_PERIOD of 0 holds cnv high; otherwise cnv is a one-clock pulse every CNV_PERIOD clocks.
+  // IDLE_CLOCKS above 0 records that many clocks of idle after the conversions instead.
   parameter int CONVERSIONS = 16;
   parameter int CYCLES = 7;
+  parameter int CNV_PERIOD = 0;
+  parameter int IDLE_CLOCKS = 0;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -20,6 +24,7 @@ module sar_logic_activity_tb;
   logic        comp_n = 1'b0;
   logic [1:0]  tm = 2'b00;
   logic        sdi = 1'b0;
+  logic        cnv = CNV_PERIOD == 0;
   wire         smp;
   wire         clkc;
   wire  [10:0] drive_p;
@@ -35,6 +40,7 @@ module sar_logic_activity_tb;
     .comp_n  (comp_n),
     .tm      (tm),
     .sdi     (sdi),
+    .cnv     (cnv),
     .smp     (smp),
     .clkc    (clkc),
     .drive_p (drive_p),
@@ -94,17 +100,73 @@ module sar_logic_activity_tb;
       mismatches = mismatches + 1;
   end
 
-  // reset released inside a high phase, record whole conversions after the warm-up
+  // cnv pulses from the first rising edge after reset
+  event pulse;
+
+  initial begin
+    if (CNV_PERIOD > 0) begin
+      @(posedge rst_n);
+      forever begin
+        @(posedge clk);
+        cnv <= 1'b1;
+        -> pulse;
+        @(posedge clk);
+        cnv <= 1'b0;
+        repeat (CNV_PERIOD - 2) @(posedge clk);
+      end
+    end
+  end
+
+  // what the record holds
+  bit recording = 1'b0;
+  int starts = 0;
+  int publishes = 0;
+  int dv_falls = 0;
+  int record_clocks = 0;
+
+  always @(posedge smp) if (recording) starts = starts + 1;
+  always @(posedge dv) if (recording) publishes = publishes + 1;
+  always @(negedge dv) if (recording) dv_falls = dv_falls + 1;
+  always @(posedge clk) if (recording) record_clocks = record_clocks + 1;
+
+  // reset released inside a high phase, record whole periods after the warm-up
+  // A record ends one picosecond past its last edge, so that it ends on a timestamp.
   initial begin
     #(10 * PERIOD + 60.0);
     rst_n = 1'b1;
     repeat (WARMUP) @(negedge smp);
-    $dumpfile("activity.vcd");
-    $dumpvars(2, dut);
-    // one picosecond past the last edge, so that the record ends on a timestamp
-    #(CONVERSIONS * STEPS * PERIOD + 0.001);
+
+    if (IDLE_CLOCKS > 0) begin
+      // idle from the rising edge after the last publish, dv still high
+      @(posedge clk);
+      cnv <= 1'b0;
+      @(posedge dv);
+      @(posedge clk);
+      #0.001;
+      $dumpfile("activity.vcd");
+      $dumpvars(2, dut);
+      recording = 1'b1;
+      #(IDLE_CLOCKS * PERIOD);
+    end else if (CNV_PERIOD > 0) begin
+      @pulse;
+      #0.001;
+      $dumpfile("activity.vcd");
+      $dumpvars(2, dut);
+      recording = 1'b1;
+      #(CONVERSIONS * CNV_PERIOD * PERIOD);
+    end else begin
+      $dumpfile("activity.vcd");
+      $dumpvars(2, dut);
+      recording = 1'b1;
+      #(CONVERSIONS * STEPS * PERIOD + 0.001);
+    end
+
+    recording = 1'b0;
     $dumpflush;
-    $display("conversions = %0d", CONVERSIONS);
+    $display("record_clocks = %0d", record_clocks);
+    $display("conversions = %0d", starts);
+    $display("publishes = %0d", publishes);
+    $display("dv_falls = %0d", dv_falls);
     $display("codes_checked = %0d", checked);
     $display("code_mismatches = %0d", mismatches);
     $finish;

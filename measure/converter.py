@@ -9,6 +9,11 @@ DECISIONS = 12
 LSB_V = 3.0 / 2 ** BITS
 DOUT = [f"v(dout{bit})" for bit in range(BITS - 1, -1, -1)]
 
+CLOCK_S = 250e-9
+STEPS = 20
+IDLE_MIN_CLOCKS = 80
+EDGE_TOLERANCE_S = 5e-9
+
 
 def read_code(time, columns, instant, vdd):
     code = 0
@@ -77,6 +82,29 @@ def reference_droop(columns, found):
     return worst
 
 
+def idle_gap(found):
+    """The conversion that follows the record's one idle gap, and the gap in seconds.
+
+    Consecutive sampling edges are one conversion apart, except across the gap, where cnv held the
+    converter idle for at least IDLE_MIN_CLOCKS. Any other spacing is a garbled record.
+    """
+    instants = np.array([item["instant"] for item in found])
+    clocks = np.diff(instants) / CLOCK_S
+    if np.any(np.abs(clocks - np.round(clocks)) * CLOCK_S > EDGE_TOLERANCE_S):
+        raise MeasureError("sampling edges are not whole clocks apart")
+    extra = np.round(clocks).astype(int) - STEPS
+    if np.any(extra < 0):
+        raise MeasureError(f"two sampling edges less than {STEPS} clocks apart")
+    gaps = np.flatnonzero(extra > 0)
+    short = [index for index in gaps if extra[index] < IDLE_MIN_CLOCKS]
+    if short:
+        raise MeasureError(f"an idle gap of {extra[short[0]]} clocks, shorter than {IDLE_MIN_CLOCKS}, "
+                           f"after the sampling edge at {instants[short[0]]:.4g} s")
+    if len(gaps) != 1:
+        raise MeasureError(f"{len(gaps)} idle gaps in the record, expected one")
+    return int(gaps[0]) + 1, float(extra[gaps[0]] * CLOCK_S)
+
+
 def evaluate(columns, levels):
     """Figures of a run of the converter bench with its declared count of levels."""
     found = conversions(columns)
@@ -86,6 +114,7 @@ def evaluate(columns, levels):
     missing = [index + 1 for index, item in enumerate(converted) if item["code"] is None]
     if missing:
         raise MeasureError(f"no code published for conversions {missing}")
+    after_idle, gap = idle_gap(found)
 
     figures = {"first_dv": 0 if first["code"] is None else 1}
     errors = []
@@ -95,6 +124,9 @@ def evaluate(columns, levels):
         figures[f"code_{number}"] = item["code"]
         figures[f"error_{number}_lsb"] = error
     figures["max_error_lsb"] = max(abs(error) for error in errors)
+    figures["idle_level"] = after_idle
+    figures["idle_gap_us"] = gap * 1e6
+    figures["idle_error_lsb"] = errors[after_idle - 1]
 
     # hold phases, from each sampling edge to the next rise of smp
     time = columns["time"]

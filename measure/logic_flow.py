@@ -19,8 +19,8 @@ CORNERS = {
     "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
 }
 
-CORNER_FIGURES = ["setup_slack_ns", "hold_slack_ns", "gating_cells", "gating_setup_slack_ns",
-                  "gating_hold_slack_ns", "cells", "flops", "unrouted_nets"]
+CORNER_FIGURES = ["setup_slack_ns", "hold_slack_ns", "gating_cells", "gating_timed",
+                  "gating_setup_slack_ns", "gating_hold_slack_ns", "cells", "flops", "unrouted_nets"]
 
 
 def read_text(path):
@@ -79,6 +79,10 @@ def corner_figures(text):
             raise MeasureError(f"{name} is missing from the timing run")
     if figures["gating_cells"] < 1:
         raise MeasureError("no clock-gating cell in the routed design")
+    if figures["gating_timed"] != figures["gating_cells"]:
+        untimed = figures["gating_cells"] - figures["gating_timed"]
+        raise MeasureError(f"{untimed:.0f} of {figures['gating_cells']:.0f} clock-gating cells have no setup "
+                           "and hold check on their enable")
     return figures
 
 
@@ -107,6 +111,7 @@ def evaluate(route_report, drc_report, corners):
             result[f"{corner}_{name}"] = corners[corner][name]
     result["cells"] = corners["slow"]["cells"]
     result["flops"] = corners["slow"]["flops"]
+    result["gating_cells"] = corners["slow"]["gating_cells"]
     return result
 
 

@@ -18,7 +18,12 @@ LIBERTY = {"tt": "sky130_fd_sc_hd__tt_025C_1v80.lib"}
 
 CONVERSIONS = 16
 CYCLES = 7
+STEPS = 20
+IDLE_CLOCKS = 200
 MIN_ANNOTATED_PCT = 95.0
+
+# The idle record follows the conversions that the warm-up and the stop leave, two of them valid.
+CODES_BEFORE_IDLE = 2
 
 
 def kit_path(*parts):
@@ -35,14 +40,39 @@ def count(text, name):
     return int(values[0])
 
 
-def check_simulation(text, conversions):
-    """The gate-level run converted every recorded conversion to the expected code."""
-    if count(text, "conversions") != conversions:
-        raise MeasureError("the simulation recorded another number of conversions")
+def check_period(cnv_period):
+    """None holds cnv high, 0 records idle, and N of 20 or more pulses cnv every N clocks."""
+    if cnv_period is None:
+        return
+    if isinstance(cnv_period, bool) or not isinstance(cnv_period, int):
+        raise MeasureError(f"cnv period {cnv_period!r} is not a whole number of clocks")
+    if cnv_period != 0 and cnv_period < STEPS:
+        raise MeasureError(f"cnv pulses every {cnv_period} clocks come faster than a conversion")
+
+
+def expected_record(cnv_period):
+    """Clocks, conversions, publishes and falls of dv that the record must hold."""
+    check_period(cnv_period)
+    if cnv_period is None:
+        return {"record_clocks": CONVERSIONS * STEPS, "conversions": CONVERSIONS,
+                "publishes": CONVERSIONS, "dv_falls": CONVERSIONS}
+    if cnv_period == 0:
+        return {"record_clocks": IDLE_CLOCKS, "conversions": 0, "publishes": 0, "dv_falls": 1}
+    return {"record_clocks": CONVERSIONS * cnv_period, "conversions": CONVERSIONS,
+            "publishes": CONVERSIONS, "dv_falls": CONVERSIONS}
+
+
+def check_simulation(text, cnv_period=None):
+    """The gate-level run recorded the expected activity and converted every code right."""
+    for name, value in expected_record(cnv_period).items():
+        found = count(text, name)
+        if found != value:
+            raise MeasureError(f"the record holds {found} {name.replace('_', ' ')}, expected {value}")
     checked = count(text, "codes_checked")
     mismatches = count(text, "code_mismatches")
-    if checked < conversions:
-        raise MeasureError(f"{checked} codes checked, need at least {conversions}")
+    least = CODES_BEFORE_IDLE if cnv_period == 0 else CONVERSIONS
+    if checked < least:
+        raise MeasureError(f"{checked} codes checked, need at least {least}")
     if mismatches:
         raise MeasureError(f"{mismatches} of {checked} codes differ from the weighted sum")
     return checked
@@ -89,9 +119,9 @@ def figure(text, name):
     return int(match[0])
 
 
-def evaluate(simulation_log, power_log, conversions=CONVERSIONS):
+def evaluate(simulation_log, power_log, cnv_period=None):
     """Figures of the logic from the simulation's log and the power run's log."""
-    checked = check_simulation(simulation_log, conversions)
+    checked = check_simulation(simulation_log, cnv_period)
     share = annotated_pct(power_log)
     if share < MIN_ANNOTATED_PCT:
         raise MeasureError(f"only {share:.1f}% of pins take their activity from the VCD")
@@ -121,10 +151,15 @@ def run(command, folder, what, environment=None):
     return result.stdout
 
 
-def measure(folder, corner):
-    """Simulate the routed netlist in folder, then report its power at the corner's Liberty view."""
+def measure(folder, corner, cnv_period=None):
+    """Simulate the routed netlist in folder, then report its power at the corner's Liberty view.
+
+    cnv_period None holds cnv high (200 kS/s), 0 records the idle that follows the conversions,
+    and N pulses cnv for one clock every N clocks.
+    """
     if corner not in LIBERTY:
         raise MeasureError(f"no Liberty view of the kit matches corner {corner!r}")
+    check_period(cnv_period)
     root = os.getcwd()
     netlist = os.path.join(root, RESULTS, "6_final.v")
     sources = [kit_path("verilog", "primitives.v"), kit_path("verilog", "sky130_fd_sc_hd.v"),
@@ -143,9 +178,11 @@ def measure(folder, corner):
     vcd = os.path.join(folder, "activity.vcd")
     if os.path.exists(vcd):
         os.remove(vcd)
-    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", "sar_logic_activity_tb",
-         f"-Psar_logic_activity_tb.CONVERSIONS={CONVERSIONS}", f"-Psar_logic_activity_tb.CYCLES={CYCLES}",
-         "-o", "activity.vvp"] + sources, folder, "compile")
+    parameters = {"CONVERSIONS": CONVERSIONS, "CYCLES": CYCLES, "CNV_PERIOD": cnv_period or 0,
+                  "IDLE_CLOCKS": IDLE_CLOCKS if cnv_period == 0 else 0}
+    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", "sar_logic_activity_tb"]
+        + [f"-Psar_logic_activity_tb.{name}={value}" for name, value in parameters.items()]
+        + ["-o", "activity.vvp"] + sources, folder, "compile")
     simulation_log = run(["vvp", "-n", "activity.vvp"], folder, "simulation")
     if not os.path.isfile(vcd):
         raise MeasureError("the simulation wrote no activity.vcd")
@@ -156,4 +193,4 @@ def measure(folder, corner):
                     folder, "power", environment)
     if re.search(r"^\[ERROR ", power_log, re.MULTILINE):
         raise MeasureError("openroad reported an error in the power run")
-    return evaluate(simulation_log, power_log)
+    return evaluate(simulation_log, power_log, cnv_period)

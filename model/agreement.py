@@ -2,6 +2,7 @@
 corner, against the model's codes at the same levels."""
 
 import os
+import re
 import subprocess
 import sys
 
@@ -81,6 +82,22 @@ def preset_logic(folder, codes):
     return output
 
 
+def free_running_deck(folder):
+    """The converter testbench with its idle gap removed, written into the run folder.
+
+    The model has no idle state to compare, so the levels are converted back to back as before
+    the gap was added, which also keeps these corners' transients as short.
+    """
+    with open(os.path.join(blocks.ROOT, "benches", "converter.sp")) as handle:
+        text, count = re.subn(r"(?im)^\.param\s+gap\s*=\s*\S+\s*$", ".param gap=0", handle.read())
+    if count != 1:
+        raise BenchError("the converter testbench must set its idle gap once, as .param gap=")
+    path = os.path.join(folder, "converter_free_running.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
 def transistor_codes(folder, filename="agreement.txt", first=FIRST_LEVEL_CONVERSION):
     columns = read_wrdata(os.path.join(folder, filename), SIGNALS)
     found = conversions(columns)
@@ -134,7 +151,7 @@ def main():
                                    files={"load.spice": load_sources(fit.load_word)})
         measured = transistor_codes(where)
     else:
-        where, _ = blocks.simulate("converter", "benches/converter.sp", folder, header, netlist,
+        where, _ = blocks.simulate("converter", free_running_deck(folder), folder, header, netlist,
                                    logic=preset_logic(folder, fit.codes))
         measured = transistor_codes(where, "converter.txt", FIRST_PRESET_CONVERSION)
     print(f"weights path: {'test mode' if corner == LOAD_CORNER else 'reset weights built for the run'}")

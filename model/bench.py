@@ -11,6 +11,7 @@ from calibration.solver import SolverError, solve
 from measure.waveform import MeasureError, report
 from model import blocks
 from model.score import ScoreError, code_density, sndr_db
+from model.stress import UNIT_SIGMA, stressed_array
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "build", "model", "sar_model")
@@ -36,6 +37,9 @@ CALIBRATION_LEVEL = FULL_SCALE * 10 ** (-1 / 20)
 CALIBRATION_PHASES = (0.3, 1.9, 4.1)
 SCORE_PHASE = 0.7
 DENSITY_PHASE = 0.2
+
+# the stressed array is calibrated from the two longer records only
+STRESS_LENGTHS = CALIBRATION_LENGTHS[:2]
 
 
 class BenchError(MeasureError):
@@ -106,6 +110,39 @@ def calibrate(words):
         raise BenchError(f"the solver refused a {len(words)}-sample record: {error}") from None
 
 
+def raw_and_fits(folder, name, parameters, score_commands, lengths):
+    """Codes of the score record with the reset weights, a fit of each calibration record, and the noise lines."""
+    commands = list(score_commands)
+    for length, phase in zip(lengths, CALIBRATION_PHASES):
+        commands += convert_lines(*sine(length, CALIBRATION_FREQUENCY, CALIBRATION_LEVEL, phase))
+    lines = run_model(folder, name, parameters, commands)
+    records, noise = split_records(lines, (SCORE_LENGTH,) + tuple(lengths))
+    return records[0][1], [calibrate(words) for words, _ in records[1:]], noise
+
+
+def loaded_scores(fits, score_commands):
+    """Commands that load each set of weights and convert the score record with it."""
+    commands = []
+    for fit in fits:
+        commands += [f"load {fit.load_word}"] + score_commands
+    return commands
+
+
+def stress_figures(folder, parameter_text, score_commands):
+    """SNDR of the stressed array with the reset weights and with weights fitted to its own records."""
+    reset_codes, fits, _ = raw_and_fits(folder, "stress_raw", parameter_text(3), score_commands, STRESS_LENGTHS)
+    lines = run_model(folder, "stress_calibrated", parameter_text(4), loaded_scores(fits, score_commands))
+    scored, _ = split_records(lines, (SCORE_LENGTH,) * len(fits))
+    sndr = [sndr_db(codes, SCORE_CYCLES) for _, codes in scored]
+    figures = {
+        "stress_sndr_db": min(sndr),
+        "stress_sndr_reset_weights_db": sndr_db(reset_codes, SCORE_CYCLES),
+    }
+    for length, value in zip(STRESS_LENGTHS, sndr):
+        figures[f"stress_sndr_{length}_db"] = value
+    return figures, fits
+
+
 def run_environment():
     """The run folder, header text, netlist, vref, temperature and seed that signoff gives a run."""
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")
@@ -129,32 +166,27 @@ def main():
     # block simulations
     parameters = blocks.run_all(folder, header, netlist, vref)
 
-    def parameter_text(run, noise=True):
-        return blocks.parameter_lines(parameters, vref, temperature, 1000 * seed + run + 1, noise)
+    def parameter_text(run, found=parameters, noise=True):
+        return blocks.parameter_lines(found, vref, temperature, 1000 * seed + run + 1, noise)
 
     # raw records with the reset weights
-    score_p, score_n = sine(SCORE_LENGTH, SCORE_CYCLES / SCORE_LENGTH, SCORE_LEVEL, SCORE_PHASE)
-    commands = convert_lines(score_p, score_n)
-    for length, phase in zip(CALIBRATION_LENGTHS, CALIBRATION_PHASES):
-        commands += convert_lines(*sine(length, CALIBRATION_FREQUENCY, CALIBRATION_LEVEL, phase))
-    lines = run_model(folder, "raw", parameter_text(0), commands)
-    records, noise = split_records(lines, (SCORE_LENGTH,) + CALIBRATION_LENGTHS)
-    reset_codes = records[0][1]
-    fits = [calibrate(words) for words, _ in records[1:]]
+    score_commands = convert_lines(*sine(SCORE_LENGTH, SCORE_CYCLES / SCORE_LENGTH, SCORE_LEVEL, SCORE_PHASE))
+    reset_codes, fits, noise = raw_and_fits(folder, "raw", parameter_text(0), score_commands, CALIBRATION_LENGTHS)
 
     # each set of weights loaded and scored, then the code-density record
-    commands = []
-    for fit in fits:
-        commands += [f"load {fit.load_word}"] + convert_lines(score_p, score_n)
+    commands = loaded_scores(fits, score_commands)
     density_p, density_n = sine(DENSITY_LENGTH, DENSITY_CYCLES / DENSITY_LENGTH, DENSITY_LEVEL, DENSITY_PHASE)
     commands += [f"load {fits[0].load_word}"] + convert_lines(density_p, density_n)
     lines = run_model(folder, "calibrated", parameter_text(1), commands)
     scored, _ = split_records(lines, (SCORE_LENGTH,) * len(fits) + (DENSITY_LENGTH,))
 
     # the same weights with every noise source off
-    lines = run_model(folder, "noiseless", parameter_text(2, noise=False),
-                      [f"load {fits[0].load_word}"] + convert_lines(score_p, score_n))
+    lines = run_model(folder, "noiseless", parameter_text(2, noise=False), loaded_scores(fits[:1], score_commands))
     noiseless, _ = split_records(lines, (SCORE_LENGTH,))
+
+    # stressed array
+    array, parasitics = stressed_array(parameters["cdac"], seed)
+    stressed = dict(parameters, cdac=array)
 
     try:
         sndr = [sndr_db(codes, SCORE_CYCLES) for _, codes in scored[:len(fits)]]
@@ -172,6 +204,7 @@ def main():
             "dnl_lsb": float(np.abs(dnl).max()),
             "offset_lsb": fits[0].offset_lsb,
         }
+        stress, stress_fits = stress_figures(folder, lambda run: parameter_text(run, stressed), score_commands)
     except ScoreError as error:
         raise BenchError(str(error)) from None
     figures.update({
@@ -184,6 +217,9 @@ def main():
         "topplate_share_pct": 100 * max(parameters["cdac"][side]["share"] for side in "pn"),
         "hold_gain": parameters["cdac"]["gain"],
     })
+    figures.update(stress)
+    figures.update({f"stress_parasitic_{side}_ff": 1e15 * value for side, value in parasitics.items()})
+    figures["stress_unit_sigma_pct"] = 100 * UNIT_SIGMA
     for number, (length, fit) in enumerate(zip(CALIBRATION_LENGTHS, fits), start=1):
         figures[f"calibration_{number}_length"] = length
         figures[f"calibration_{length}_residual_lsb"] = fit.residual_lsb
@@ -193,6 +229,8 @@ def main():
     report(figures)
     for length, fit in zip(CALIBRATION_LENGTHS, fits):
         print(f"weights from {length} samples: " + " ".join(f"{weight:.4f}" for weight in fit.weights))
+    for length, fit in zip(STRESS_LENGTHS, stress_fits):
+        print(f"stressed array's weights from {length} samples: " + " ".join(f"{weight:.4f}" for weight in fit.weights))
     print("noise at each decision is the comparator's .noise estimate at that decision's common mode, "
           "not a periodic noise analysis")
 

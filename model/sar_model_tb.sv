@@ -10,10 +10,12 @@ module sar_model_tb;
   logic        rst_n = 1'b1;
   logic [1:0]  tm = 2'b00;
   logic        sdi = 1'b0;
+  logic        cnv = 1'b1;
   logic        smp, clkc, comp_p, comp_n, dv, sdo, word_done;
   logic [10:0] drive_p, drive_n;
   logic [9:0]  dout;
   logic [11:0] word;
+  logic        published = 1'b0;
   real         vip = 0.75;
   real         vin = 0.75;
 
@@ -24,6 +26,7 @@ module sar_model_tb;
     .comp_n  (comp_n),
     .tm      (tm),
     .sdi     (sdi),
+    .cnv     (cnv),
     .smp     (smp),
     .clkc    (clkc),
     .drive_p (drive_p),
@@ -48,16 +51,30 @@ module sar_model_tb;
 
   always #(HALF_PERIOD) clk = ~clk;
 
+  // A code published before an idle gap has lost dv by the next start, so dv is held here until read.
+  always @(posedge dv)
+    published = 1'b1;
+
   // One conversion ends and the next starts sampling on the falling edge where smp rises.
-  task automatic convert(input real positive, input real negative, output logic [11:0] decisions,
-                         output logic [9:0] code, output logic valid);
+  // An idle gap after a conversion needs cnv low before step 19, so its length comes with the
+  // convert command, and cnv falls on the rising edge in step 18 and delays the next start by
+  // exactly that many clocks.
+  task automatic convert(input real positive, input real negative, input int idle_clocks,
+                         output logic [11:0] decisions, output logic [9:0] code, output logic valid);
     vip = positive;
     vin = negative;
+    if (idle_clocks > 0) begin
+      do @(posedge clk); while (logic_core.step != 5'd18);
+      cnv = 1'b0;
+      repeat (idle_clocks) @(posedge clk);
+      cnv = 1'b1;
+    end
     @(posedge smp);
     #1;
     decisions = word;
     code = dout;
-    valid = dv;
+    valid = published;
+    published = 1'b0;
   endtask
 
   // load word, W11 first; sdi moves on the rising edge and shifts on the falling edge
@@ -76,7 +93,8 @@ module sar_model_tb;
 
   initial begin
     string commands_path, results_path, command, bits;
-    int commands, results, count;
+    string following;
+    int commands, results, count, clocks, position;
     real positive, negative;
     logic [11:0] decisions;
     logic [9:0] code;
@@ -100,6 +118,7 @@ module sar_model_tb;
     #1 rst_n = 1'b0;
     #(3.1 * HALF_PERIOD) rst_n = 1'b1;
     repeat (3) @(posedge smp);
+    #1 published = 1'b0;
 
     while (!$feof(commands)) begin
       count = $fscanf(commands, "%s", command);
@@ -112,7 +131,20 @@ module sar_model_tb;
             $display("model error: unreadable convert line");
             $fatal(1);
           end
-          convert(positive, negative, decisions, code, valid);
+
+          // an idle line that follows belongs to this conversion
+          clocks = 0;
+          position = $ftell(commands);
+          if ($fscanf(commands, "%s", following) == 1 && following == "idle") begin
+            count = $fscanf(commands, "%d\n", clocks);
+            if (count != 1 || clocks < 1) begin
+              $display("model error: idle needs a positive number of clocks");
+              $fatal(1);
+            end
+          end else
+            void'($fseek(commands, position, 0));
+
+          convert(positive, negative, clocks, decisions, code, valid);
           $fwrite(results, "%b %0d %0d\n", decisions, code, valid);
         end
         "load": begin
@@ -123,6 +155,10 @@ module sar_model_tb;
           end
           load(bits);
           $fwrite(results, "loaded\n");
+        end
+        "idle": begin
+          $display("model error: an idle line must follow a convert line");
+          $fatal(1);
         end
         default: begin
           $display("model error: unknown command %s", command);

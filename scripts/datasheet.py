@@ -10,6 +10,7 @@ import math
 import os
 import re
 import sys
+import time
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -56,12 +57,15 @@ LABELS = {
     "logic_route": ("Routing and antenna violations", "stock OpenROAD flow"),
     "logic_setup": ("Setup slack", "slow and fast Liberty, 5% derate"),
     "logic_hold": ("Hold slack", "slow and fast Liberty, 5% derate"),
+    "stress_calibration": ("SNDR after calibration, stressed array",
+                           "bridge parasitic +20% of the LSB array, 1% unit sigma, 3 draws a corner"),
     "comparator_sign": ("Wrong or unresolved comparator decisions", "0.5 mV overdrive, vcm 0 to 0.8 V"),
     "first_conversion_flagged": ("dv on the first conversion after reset", ""),
     "bridge_node_low": ("Bridge node in hold, lowest", "over the eight levels"),
     "bridge_node_high": ("Bridge node in hold, highest", "over the eight levels"),
     "bridge_node_headroom": ("Bridge node below vdd", "whole record, reset included"),
     "reference_droop": ("Reference error at a decision", "through the package model"),
+    "power_1ksps": ("Power at 1 kS/s, computed", "idle power + 1 kS/s x energy a conversion"),
     "topplate_distortion": ("Top-plate charge error, rms", "-1 dBFS held signal, -20 and 85 C"),
     "weight_sum": ("Sum of the twelve weights, worse side", "loaded array, 3 mismatch draws a corner"),
     "topplate_share": ("Fixed top-plate capacitance over CT", "worse side, 3 mismatch draws a corner"),
@@ -97,6 +101,15 @@ CELL_LINE = re.compile(r"\*\s*(?P<name>\w+)(?P<extracted>, extracted by \w+)?")
 # the curves that scripts/plots.py draws
 CURVES = ("datasheet_spectrum.png", "datasheet_linearity.png", "datasheet_sndr_level.png",
           "datasheet_comparator.png", "datasheet_power.png")
+RATE_CURVE = "datasheet_rate.png"
+
+# what the power bench prints at tt for power against rate, and the points of its computed line
+POWER_PARTS = ("vdd_uw", "vref_uw", "analog_uw", "logic_uw", "total_uw", "idle_vdd_uw", "idle_vref_uw",
+               "idle_analog_uw", "idle_logic_uw", "idle_uw", "energy_pj")
+LINE_POINTS = ((100, "100 S/s", "rate_100_uw"), (1e3, "1 kS/s", "rate_1k_uw"), (10e3, "10 kS/s", "rate_10k_uw"),
+               (100e3, "100 kS/s", "rate_100k_uw"), (200e3, "200 kS/s", "rate_200k_uw"))
+# what the intermediate-rate deck of `make power_rate` prints
+RATE_PARTS = ("rate_ksps", "analog_uw", "logic_uw", "total_uw")
 
 
 class DatasheetError(Exception):
@@ -701,6 +714,96 @@ def layout(blocks, output_folder, partial):
     return "\n".join(text).rstrip()
 
 
+def post_date(path):
+    """The day a run's post log was written, as the run's date."""
+    return time.strftime("%Y-%m-%d", time.gmtime(os.path.getmtime(path)))
+
+
+def rate_point(rate_folder, figures):
+    """The measured intermediate rate and the computed line there, from the rate run's post log."""
+    path = os.path.join(rate_folder, "post.log")
+    measured = printed_figures(path, RATE_PARTS)
+    rate = measured["rate_ksps"] * 1e3
+    if not 0 < rate < LINE_POINTS[-1][0]:
+        raise DatasheetError(f"{path}: rate_ksps = {measured['rate_ksps']:g} is not an intermediate rate")
+    measured["computed_uw"] = figures["idle_uw"] + rate * figures["energy_pj"] * 1e-6
+    measured["date"] = post_date(path)
+    return measured
+
+
+def power_figures(runs):
+    """The power run at tt and what its post log prints, or (None, None)."""
+    power = find_bench(runs, "power", "tt")
+    if not power:
+        return None, None
+    path = os.path.join(power.bench_folder("power", "tt"), "post.log")
+    return power, printed_figures(path, POWER_PARTS + tuple(name for _, _, name in LINE_POINTS))
+
+
+def rate_text(power, figures, rate_folder, output_folder, partial):
+    """Power at 200 kS/s and in idle with their parts, the computed line and the measured rate."""
+    parts = [
+        "Every register of the logic sees the clock only in the steps in which it changes. In idle the clock "
+        "reaches only the reset synchroniser, the cnv flop, dv until it has fallen and the capture flops of tm "
+        f"and sdi, so power falls with the rate. The figures are those that {power.label}, bench power, prints "
+        "at tt. The analog part is the supply and reference power of the transistors, taken over eight "
+        "conversions at 200 kS/s "
+        "and over 16 whole clocks of idle that begin after the last conversion has published its code. The "
+        "logic part is the routed logic's report_power with the activity of a gate-level simulation of the "
+        "same operation.",
+        "",
+        "| operation | analog (uW) | analog from vdd (uW) | analog from vref (uW) | routed logic (uW) | total (uW) |",
+        "|---" * 6 + "|",
+        f"| 200 kS/s | {figures['analog_uw']:.3g} | {figures['vdd_uw']:.3g} | {figures['vref_uw']:.3g} | "
+        f"{figures['logic_uw']:.3g} | {figures['total_uw']:.3g} |",
+        f"| idle, clock running | {figures['idle_analog_uw']:.3g} | {figures['idle_vdd_uw']:.3g} | "
+        f"{figures['idle_vref_uw']:.3g} | {figures['idle_logic_uw']:.3g} | {figures['idle_uw']:.3g} |",
+        "",
+        f"The energy a conversion is (power at 200 kS/s - idle power) / 200 kS/s, {figures['energy_pj']:.3g} pJ. "
+        "Power at a rate R is computed as idle power + R x energy a conversion, which meets the power at "
+        "200 kS/s at that rate.",
+        "",
+        "| rate | power (uW), computed |",
+        "|---|---|",
+    ]
+    parts += [f"| {words} | {figures[name]:.3g} |" for _, words, name in LINE_POINTS]
+    parts.append("")
+
+    if rate_folder:
+        point = rate_point(rate_folder, figures)
+        difference = point["total_uw"] - point["computed_uw"]
+        parts += [
+            f"One intermediate rate was measured on transistors at tt with cnv pulsed for one clock in every 40 "
+            f"(`make power_rate`, run folder {shown(rate_folder)}, {point['date']}). It drew "
+            f"{point['total_uw']:.3g} uW at {point['rate_ksps']:.4g} kS/s (analog {point['analog_uw']:.3g}, "
+            f"routed logic {point['logic_uw']:.3g}) against {point['computed_uw']:.3g} uW computed, "
+            f"{difference:+.2g} uW or {100 * difference / point['computed_uw']:+.2g}%.",
+            "",
+        ]
+        caption = (f"Power against rate at tt: the line computed from {power.label}, bench power, and the point "
+                   f"measured by `make power_rate` ({shown(rate_folder)}).")
+    else:
+        parts += ["No intermediate-rate run was given to this generator, so no measured point is shown.", ""]
+        caption = f"Power against rate at tt, computed from {power.label}, bench power."
+
+    if os.path.isfile(os.path.join(output_folder, RATE_CURVE)):
+        parts += [f"![{RATE_CURVE}]({RATE_CURVE})", "", caption]
+    elif partial:
+        parts.append(f"These runs hold too little for {RATE_CURVE}.")
+    else:
+        raise DatasheetError(f"{RATE_CURVE} is missing in {shown(output_folder)}; run scripts/plots.py first")
+    return "\n".join(parts)
+
+
+def power_section(runs, rate_folder, output_folder, partial):
+    power, figures = power_figures(runs)
+    if power is None:
+        if not partial:
+            raise DatasheetError("no run holds the power bench at tt")
+        return "These runs hold no power bench at tt."
+    return rate_text(power, figures, rate_folder, output_folder, partial)
+
+
 def first_line(runs):
     def named(run):
         if run.verdict in FINISHED:
@@ -721,6 +824,7 @@ PINS = """| pin | direction | function |
 | rst_n | input | reset, active low |
 | tm1, tm0 | input | test mode (below) |
 | sdi | input | serial weight load in test mode 10 |
+| cnv | input | conversion start, sampled on the falling edge; held high, the converter runs at 200 kS/s |
 | dout9 to dout0 | output | output code, dout9 the MSB, 512 at zero input |
 | dv | output | high for one clock when dout takes a new code |
 | sdo | output | raw decisions in test mode 01 |
@@ -739,6 +843,24 @@ CONDITIONS = """| quantity | min | typ | max | unit |
 | differential input | -1.5 | | 1.5 | V |
 | LSB | | 2.93 | | mV |"""
 
+START = """| quantity | value |
+|---|---|
+| cnv driven | on the rising clock edge, like tm and sdi |
+| cnv sampled | on every falling clock edge |
+| start | sampling begins (smp rises) at the falling edge after the one that found cnv high, if the counter is then at step 19 |
+| pulse width | one clock; cnv still high at the next step 19 starts another conversion |
+| pulse period | 20 clocks at least, one conversion a pulse |
+| code | on dout with dv high for one clock at the end of step 19, once a conversion |"""
+
+IDLE = """| output | idle state |
+|---|---|
+| smp | low, sampling switches off, boost capacitors charged |
+| clkc | low, comparator in reset with no static current |
+| driver inputs | the last conversion's decisions, held until the edge that starts sampling returns every bottom plate to vref |
+| dout9 to dout0 | the last code |
+| dv | low after its one clock |
+| sdo | low |"""
+
 MODES = """| tm1 tm0 | mode | operation |
 |---|---|---|
 | 00 | convert | dout and dv as described above |
@@ -746,7 +868,7 @@ MODES = """| tm1 tm0 | mode | operation |
 | 10 | weight load | sdi shifts into a 192-bit staging register, W11 first and each 16-bit weight MSB first |"""
 
 
-def document(adc_runs, blocks, lines, output_folder, partial):
+def document(adc_runs, blocks, lines, output_folder, partial, rate_folder=None):
     drawn = layout(blocks, output_folder, partial)
     parts = [
         first_line(adc_runs + list(blocks.values())),
@@ -792,6 +914,23 @@ def document(adc_runs, blocks, lines, output_folder, partial):
         "at the conversion boundary after tm leaves 10, and only if exactly 192 bits were shifted, so any "
         "other count leaves the old weights in place.",
         "",
+        "## Conversion start and idle",
+        "",
+        "A flop takes cnv on every falling clock edge. When the sequence reaches step 19, the last step of a "
+        "conversion, and that flop holds 1, the next falling edge begins sampling. cnv tied high therefore "
+        "runs the converter at 200 kS/s, and a host that pulses cnv for one clock at a period of 20 clocks or "
+        "more gets exactly one conversion a pulse, with one clock of latency.",
+        "",
+        START,
+        "",
+        "With the flop at 0 in step 19, the converter publishes the finished code once and then stays in step "
+        "19 in hold until cnv is seen high again. The clock must keep running in idle, because cnv is sampled "
+        "on it. A weight load in mode 10 also works in idle, and the bank takes the word at the first edge "
+        "after tm leaves 10 that finds step 19. In mode 01 a conversion's raw bits leave on sdo during the "
+        "next conversion, whenever it comes.",
+        "",
+        IDLE,
+        "",
         "## Characteristics",
         "",
         "Each figure comes from the run and bench in the last column, with its corner, conditions and "
@@ -809,6 +948,10 @@ def document(adc_runs, blocks, lines, output_folder, partial):
         "",
         characteristics(lines),
         "",
+        "## Power against rate",
+        "",
+        power_section(adc_runs, rate_folder, output_folder, partial),
+        "",
         "## Curves",
         "",
         curves(adc_runs, lines, output_folder, partial),
@@ -820,7 +963,7 @@ def document(adc_runs, blocks, lines, output_folder, partial):
     return "\n".join(parts) + "\n"
 
 
-def generate(adc_folders, block_folders, output, partial=False):
+def generate(adc_folders, block_folders, output, partial=False, rate_folder=None):
     adc_runs = [open_run(folder, ADC_CONFIG, partial) for folder in adc_folders]
     blocks = {block: open_run(block_folders[block], block_config(block), partial) for block in BLOCKS}
     rows, corners = [], {}
@@ -828,7 +971,7 @@ def generate(adc_folders, block_folders, output, partial=False):
         found, corners[config] = read_config(config)
         rows += found
     lines, problems = collect(rows, corners, adc_runs + list(blocks.values()), partial)
-    text = document(adc_runs, blocks, lines, os.path.dirname(output), partial)
+    text = document(adc_runs, blocks, lines, os.path.dirname(output), partial, rate_folder)
     with open(output, "w") as handle:
         handle.write(text)
     return problems
@@ -850,6 +993,9 @@ def arguments(argv, description):
         parser.add_argument(f"--{option(block).replace('_', '-')}", dest=option(block),
                             default=f"build/signoff/{block}", metavar="FOLDER",
                             help=f"run folder of {block_config(block)} (default %(default)s)")
+    parser.add_argument("--rate", metavar="FOLDER",
+                        help="run folder of the intermediate-rate deck from make power_rate, shown as a measured "
+                             "point of power against rate")
     parser.add_argument("--partial", action="store_true",
                         help="accept unfinished runs and mark what they lack, for work before a full run")
     options = parser.parse_args(argv)
@@ -863,7 +1009,7 @@ def arguments(argv, description):
 def main(argv=None):
     options, parser = arguments(argv, "Write the datasheet from finished sign-off runs.")
     try:
-        problems = generate(options.adc, options.blocks, os.path.join(ROOT, OUTPUT), options.partial)
+        problems = generate(options.adc, options.blocks, os.path.join(ROOT, OUTPUT), options.partial, options.rate)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

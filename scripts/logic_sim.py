@@ -74,7 +74,7 @@ def main(argv=None):
     parser.add_argument("--out", help="work folder (default $SIGNOFF_DIR, else build/logic/BENCH)")
     args = parser.parse_args(argv)
 
-    workdir = args.out or os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic", args.bench)
+    workdir = os.path.abspath(args.out or os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic", args.bench))
     name = BENCHES[args.bench][2]
     try:
         output = simulate(args.bench, os.path.abspath(args.logic), workdir)

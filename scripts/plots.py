@@ -7,6 +7,7 @@ import os
 import sys
 
 import matplotlib
+import matplotlib.ticker
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -232,7 +233,31 @@ def draw_power(figures, limit, path):
     save(plot, path)
 
 
-def draw(adc_folders, output, work, partial=False):
+def draw_rate(figures, measured, path):
+    """The computed line from 100 S/s to 200 kS/s on log axes, its parts, and any measured point."""
+    rates = np.logspace(2, np.log10(datasheet.LINE_POINTS[-1][0]), 200)
+    line = figures["idle_uw"] + rates * figures["energy_pj"] * 1e-6
+    plot, axes = figure()
+    axes.loglog(rates, line, color="tab:blue", label=f"computed: {figures['idle_uw']:.3g} uW idle + "
+                                                      f"{figures['energy_pj']:.3g} pJ a conversion")
+    axes.axhline(figures["idle_uw"], color="grey", linestyle=":", linewidth=0.8, label="idle power")
+    axes.plot([datasheet.LINE_POINTS[-1][0]], [figures["total_uw"]], marker="s", linestyle="none",
+              color="tab:green", label=f"power bench at 200 kS/s, {figures['total_uw']:.3g} uW")
+    if measured is not None:
+        axes.plot([measured["rate_ksps"] * 1e3], [measured["total_uw"]], marker="o", linestyle="none",
+                  color="tab:red", label=f"measured at {measured['rate_ksps']:.4g} kS/s, {measured['total_uw']:.3g} uW")
+    axes.set_ylim(figures["idle_uw"] * 0.8, figures["total_uw"] * 1.3)
+    axes.yaxis.set_major_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
+    axes.yaxis.set_minor_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
+    axes.set_xlabel("conversion rate (S/s)")
+    axes.set_ylabel("power (uW)")
+    axes.set_title("power against rate, tt")
+    axes.legend(loc="upper left")
+    axes.grid(which="both", alpha=0.3)
+    save(plot, path)
+
+
+def draw(adc_folders, output, work, partial=False, rate=None):
     """Every curve; with partial set, the ones the runs hold, and the reasons for the rest."""
     runs = [datasheet.open_run(folder, ADC_CONFIG, partial) for folder in adc_folders]
     rows, corners = datasheet.read_config(ADC_CONFIG)
@@ -268,10 +293,17 @@ def draw(adc_folders, output, work, partial=False):
         figures = datasheet.printed_figures(os.path.join(power.bench_folder("power", "tt"), "post.log"), POWER_FIGURES)
         draw_power(figures, by_name["power"].row.max, os.path.join(output, "datasheet_power.png"))
 
+    def rate_curve():
+        _, figures = datasheet.power_figures(runs)
+        if figures is None:
+            raise DatasheetError("no run holds the power bench at tt")
+        measured = datasheet.rate_point(rate, figures) if rate else None
+        draw_rate(figures, measured, os.path.join(output, datasheet.RATE_CURVE))
+
     # a curve that these runs cannot give is removed, so that no older picture stands in for it
     skipped = []
     for curve, names in ((model_curves, datasheet.CURVES[:3]), (comparator_curve, datasheet.CURVES[3:4]),
-                         (power_curve, datasheet.CURVES[4:])):
+                         (power_curve, datasheet.CURVES[4:]), (rate_curve, (datasheet.RATE_CURVE,))):
         try:
             curve()
         except (DatasheetError, ScoreError) as error:
@@ -287,7 +319,7 @@ def draw(adc_folders, output, work, partial=False):
 def main(argv=None):
     options, _ = datasheet.arguments(argv, "Draw the datasheet's curves from a finished sign-off run.")
     try:
-        skipped = draw(options.adc, os.path.join(ROOT, OUTPUT), os.path.join(ROOT, WORK), options.partial)
+        skipped = draw(options.adc, os.path.join(ROOT, OUTPUT), os.path.join(ROOT, WORK), options.partial, options.rate)
     except (DatasheetError, ScoreError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -393,6 +393,23 @@ CONFIGS = [datasheet.ADC_CONFIG] + [datasheet.block_config(block) for block in B
 HELD = {"sar_adc": BLOCKS, "sar_cdac": ("sar_cdac",), "sar_comparator": ("sar_comparator",),
         "sar_bootstrap": ("sar_cdac", "sar_bootstrap"), "sar_dac_driver": ("sar_cdac", "sar_dac_driver"),
         "sar_range_driver": ("sar_range_driver",)}
+POWER_LOG = """vdd_uw = 3.5
+vref_uw = 1.0
+analog_uw = 4.5
+logic_uw = 9.5
+total_uw = 14
+idle_vdd_uw = 0.4
+idle_vref_uw = 0.05
+idle_analog_uw = 0.45
+idle_logic_uw = 0.55
+idle_uw = 1
+energy_pj = 65
+rate_100_uw = 1.0065
+rate_1k_uw = 1.065
+rate_10k_uw = 1.65
+rate_100k_uw = 7.5
+rate_200k_uw = 14
+"""
 AREAS = {"sar_cdac": 10866.32325, "sar_comparator": 602.775, "sar_bootstrap": 1404.5, "sar_dac_driver": 9.9803,
          "sar_range_driver": 283.9245}
 
@@ -419,6 +436,8 @@ def write_every_run(tmp_path, reports=None):
                         (bench / "cells.spice").write_text(cells_text(entry.bench, extracted=HELD[name]))
         (spec / "values.csv").write_text("\n".join(lines) + "\n")
         (spec / "table.md").write_text(TABLE_TOP)
+        if name == "sar_adc":
+            (spec / "power" / "tt" / "post.log").write_text(POWER_LOG)
         report = {"name": name, "verdict": "PASS", "figures": {}, "checks": {}}
         if name in AREAS:
             report["figures"][f"{name}.area_um2"] = AREAS[name]
@@ -430,13 +449,13 @@ def write_every_run(tmp_path, reports=None):
         folders[name] = str(folder)
     output = tmp_path / "doc"
     output.mkdir()
-    for picture in list(datasheet.CURVES) + [f"{block}_layout.png" for block in BLOCKS]:
+    for picture in list(datasheet.CURVES) + [datasheet.RATE_CURVE] + [f"{block}_layout.png" for block in BLOCKS]:
         (output / picture).write_bytes(b"")
     return folders, str(output / "datasheet.md")
 
 
-def generate(folders, output, partial=False):
-    datasheet.generate([folders["sar_adc"]], {block: folders[block] for block in BLOCKS}, output, partial)
+def generate(folders, output, partial=False, rate=None):
+    datasheet.generate([folders["sar_adc"]], {block: folders[block] for block in BLOCKS}, output, partial, rate)
     with open(output) as handle:
         return handle.read()
 
@@ -601,6 +620,8 @@ def test_configurations_on_other_corners_fail(tmp_path):
 def test_every_run_folder_can_be_given():
     options, _ = datasheet.arguments([], "")
     assert options.adc == [datasheet.ADC_RUN]
+    assert options.rate is None
+    assert datasheet.arguments(["--rate", "r"], "")[0].rate == "r"
     assert options.blocks == {block: f"build/signoff/{block}" for block in BLOCKS}
     options, _ = datasheet.arguments(["--dac-driver", "a", "--range-driver", "b", "--comparator", "c",
                                       "--bootstrap", "d", "--cdac", "e", "--adc", "f", "--adc", "g", "--partial"], "")
@@ -609,3 +630,81 @@ def test_every_run_folder_can_be_given():
     assert options.adc == ["f", "g"] and options.partial
     with pytest.raises(SystemExit):
         datasheet.arguments(["--adc", "f", "--adc", "g"], "")
+
+
+# conversion start and power against rate
+
+def test_cnv_is_a_pin_with_its_timing_and_idle_state(tmp_path):
+    text = generate(*write_every_run(tmp_path))
+    pins = text.split("## Pins", 1)[1].split("##", 1)[0]
+    assert "| cnv | input |" in pins
+    start = text.split("## Conversion start and idle", 1)[1].split("\n## ", 1)[0]
+    assert "| pulse period | 20 clocks at least, one conversion a pulse |" in start
+    assert "| clkc | low, comparator in reset with no static current |" in start
+    assert "| driver inputs | the last conversion's decisions, held until the edge that starts sampling returns every bottom plate to vref |" in start
+
+
+def power_part(text):
+    return text.split("## Power against rate", 1)[1].split("\n## ", 1)[0]
+
+
+def test_power_against_rate_comes_from_the_power_run(tmp_path):
+    power = power_part(generate(*write_every_run(tmp_path)))
+    assert "| 200 kS/s | 4.5 | 3.5 | 1 | 9.5 | 14 |" in power
+    assert "| idle, clock running | 0.45 | 0.4 | 0.05 | 0.55 | 1 |" in power
+    assert "/ 200 kS/s, 65 pJ." in power
+    assert "| 1 kS/s | 1.06 |" in power and "| 200 kS/s | 14 |" in power
+    assert "signoff run signoff/sar_adc.toml, bench power" in power
+    assert "no measured point" in power
+    assert f"![{datasheet.RATE_CURVE}]" in power
+
+
+def write_rate_run(tmp_path, text):
+    folder = tmp_path / "rate"
+    folder.mkdir()
+    (folder / "post.log").write_text(text)
+    return str(folder)
+
+
+@pytest.mark.parametrize("total, words", [(7.0, "-0.5 uW or -6.7%"), (8.0, "+0.5 uW or +6.7%")])
+def test_the_measured_rate_is_set_against_the_line(tmp_path, total, words):
+    folders, output = write_every_run(tmp_path)
+    rate = write_rate_run(tmp_path, f"rate_ksps = 100\nanalog_uw = 2\nlogic_uw = {total - 2}\ntotal_uw = {total}\n")
+    power = power_part(generate(folders, output, rate=rate))
+    # 1 uW idle + 100 kS/s x 65 pJ = 7.5 uW
+    assert f"It drew {total:g} uW at 100 kS/s" in power
+    assert f"against 7.5 uW computed, {words}" in power
+    assert "`make power_rate`" in power
+
+
+@pytest.mark.parametrize("text", ["rate_ksps = 100\nanalog_uw = 2\nlogic_uw = 5\n",
+                                  "rate_ksps = 100\nanalog_uw = 2\nlogic_uw = 5\ntotal_uw = seven\n",
+                                  "rate_ksps = 200\nanalog_uw = 2\nlogic_uw = 5\ntotal_uw = 7\n"])
+def test_a_garbled_rate_run_fails(tmp_path, text):
+    folders, output = write_every_run(tmp_path)
+    with pytest.raises(DatasheetError):
+        generate(folders, output, rate=write_rate_run(tmp_path, text))
+
+
+def test_a_power_run_lacking_a_figure_fails(tmp_path):
+    folders, output = write_every_run(tmp_path)
+    log = os.path.join(folders["sar_adc"], "spec", "power", "tt", "post.log")
+    with open(log, "w") as handle:
+        handle.write(POWER_LOG.replace("idle_uw = 1\n", ""))
+    with pytest.raises(DatasheetError, match="idle_uw"):
+        generate(folders, output)
+
+
+def test_a_missing_rate_picture_fails_without_partial(tmp_path):
+    folders, output = write_every_run(tmp_path)
+    os.remove(os.path.join(os.path.dirname(output), datasheet.RATE_CURVE))
+    with pytest.raises(DatasheetError, match="datasheet_rate.png"):
+        generate(folders, output)
+    assert "too little for datasheet_rate.png" in generate(folders, output, partial=True)
+
+
+def test_rate_curve_is_drawn(tmp_path):
+    values = {"idle_uw": 1.0, "energy_pj": 65.0, "total_uw": 14.0}
+    path = tmp_path / "rate.png"
+    plots.draw_rate(values, {"rate_ksps": 100.0, "total_uw": 7.6}, str(path))
+    assert 0 < path.stat().st_size < 100_000

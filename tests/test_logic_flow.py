@@ -35,11 +35,13 @@ DRC_THREE = """<?xml version="1.0" encoding="utf-8"?>
 """
 
 
-def timing_log(setup, hold, antenna=0, unrouted=0, gating_cells=1):
+def timing_log(setup, hold, antenna=0, unrouted=0, gating_cells=1, gating_timed=None):
+    timed = gating_cells if gating_timed is None else gating_timed
     return f"""[INFO ORD-0030] Using 1 thread(s).
 figure setup_slack_ns = {setup}
 figure hold_slack_ns = {hold}
 figure gating_cells = {gating_cells}
+figure gating_timed = {timed}
 figure gating_setup_slack_ns = 119.8
 figure gating_hold_slack_ns = 125.6
 figure cells = 500
@@ -102,6 +104,14 @@ def test_missing_or_garbled_corner_figure_fails():
 def test_design_without_gating_cell_fails():
     with pytest.raises(MeasureError):
         corner_figures(timing_log(7.17, 0.69, gating_cells=0))
+
+
+def test_gating_cell_with_untimed_enable_fails():
+    assert corner_figures(timing_log(7.17, 0.69, gating_cells=14))["gating_timed"] == 14
+    with pytest.raises(MeasureError, match="1 of 14"):
+        corner_figures(timing_log(7.17, 0.69, gating_cells=14, gating_timed=13))
+    with pytest.raises(MeasureError):
+        corner_figures(timing_log(7.17, 0.69).replace("figure gating_timed = 1\n", ""))
 
 
 def test_worst_setup_and_hold_in_both_orders():

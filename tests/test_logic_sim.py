@@ -66,20 +66,48 @@ def test_bench_clean(tmp_path):
 # known answers
 
 def test_reset_counts_an_unreset_output(tmp_path):
-    # sdo left out of reset stays unknown through the first reset in each of the five instances
-    logic = changed("      sdo     <= 1'b0;\n      load_q", "      load_q")
+    # sdo left out of reset stays unknown through the first reset in each of the seven instances
+    logic = changed("    if (!rst_n_sync)\n      sdo <= 1'b0;\n    else\n      sdo <= readout", "    sdo <= readout")
     result = run("reset", tmp_path, logic)
     assert result.returncode == 0, result.stderr
-    assert figure(result.stdout, "unknown_outputs") == 5, result.stdout
+    assert figure(result.stdout, "unknown_outputs") == 7, result.stdout
 
 
 def test_bench_counts_valid_first_conversions(tmp_path):
-    # one warm-up publish fewer raises dv on the first conversion after each of the 13 resets
-    logic = changed("warmup  <= 2'd2;", "warmup  <= 2'd1;")
+    # one warm-up publish fewer raises dv on the first conversion after each of the 14 resets
+    logic = changed("warmup <= 2'd2;", "warmup <= 2'd1;")
     result = run("model", tmp_path, logic)
     assert result.returncode == 0, result.stderr
-    assert figure(result.stdout, "failures") == 13, result.stdout
-    assert result.stdout.count("dv high on publish 2 after reset") == 13
+    assert figure(result.stdout, "failures") == 14, result.stdout
+    assert result.stdout.count("dv high on the first conversion after reset") == 14
+
+
+def test_bench_catches_dv_left_high_in_idle(tmp_path):
+    # dv clocked at the boundary alone stays high through every idle clock
+    logic = changed("assign dv_enable = boundary || dv;", "assign dv_enable = boundary;")
+    result = run("model", tmp_path, logic)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "failures") > 0
+    assert "dv high in idle" in result.stdout
+    assert "around one conversion and 200 idle clocks" in result.stdout
+
+
+def test_bench_catches_cnv_read_directly_at_the_boundary(tmp_path):
+    # every second pulse at a period of 20 clocks then arrives in step 18 and is lost
+    logic = changed("assign start = at_last_step && cnv_q;", "assign start = at_last_step && (idle ? cnv_q : cnv);")
+    result = run("model", tmp_path, logic)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "failures") > 0
+    assert "8 pulses every 20 clocks gave 4 starts" in result.stdout
+
+
+def test_bench_catches_a_narrow_accumulator(tmp_path):
+    # an 18-bit accumulator wraps the sums of the largest weights and of a late load
+    logic = changed("localparam int ACC_BITS = 21;", "localparam int ACC_BITS = 18;")
+    result = run("model", tmp_path, logic)
+    assert result.returncode == 0, result.stderr
+    assert "all ones with the largest weights read" in result.stdout
+    assert "all ones with the weights of a late load read 0" in result.stdout
 
 
 # runs that cannot finish
@@ -99,7 +127,7 @@ def test_missing_logic(tmp_path):
 
 
 def test_bench_that_never_publishes(tmp_path):
-    logic = changed("smp    <= boundary || (step < 5'(FIRST_DECISION - 1));", "smp    <= 1'b0;")
+    logic = changed("smp  <= start || (step < 5'(FIRST_DECISION - 1));", "smp  <= 1'b0;")
     result = run("model", tmp_path, logic)
     assert result.returncode != 0
     assert "failures" not in result.stdout

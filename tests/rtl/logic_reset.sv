@@ -3,7 +3,7 @@
 
 module logic_reset;
 
-  localparam int INSTANCES = 5;
+  localparam int INSTANCES = 7;
   localparam int OUTPUTS = 36;
   localparam real PERIOD = 250.0;
   localparam int SEQUENCE = INSTANCES - 1;
@@ -14,6 +14,7 @@ module logic_reset;
   logic sdi = 1'b0;
   logic [15:0] pattern = 16'hace1;
   logic [1:0] mode [INSTANCES];
+  logic [INSTANCES-1:0] cnv;
   wire  [INSTANCES*OUTPUTS-1:0] all_outputs;
   bit   [OUTPUTS-1:0] unknown [INSTANCES];
   bit   checking = 1'b0;
@@ -21,14 +22,16 @@ module logic_reset;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  // comparator decisions and serial data from a 16-bit LFSR, moved on the rising edge
+  // comparator decisions, serial data and cnv from a 16-bit LFSR, moved on the rising edge
   always @(posedge clk) begin
     pattern <= {pattern[14:0], pattern[15] ^ pattern[13] ^ pattern[12] ^ pattern[10]};
     comp_p <= pattern[0];
     sdi <= pattern[7];
+    cnv[SEQUENCE] <= pattern[3];
   end
 
-  // one instance for each mode held fixed, and one that walks through them
+  // one instance for each mode held fixed with cnv high, two held in idle with cnv low, and one
+  // that walks through the modes with cnv from the LFSR
   for (genvar index = 0; index < INSTANCES; index++) begin : dut
     wire smp, clkc, dv, sdo;
     wire [10:0] drive_p, drive_n;
@@ -41,6 +44,7 @@ module logic_reset;
       .comp_n  (~comp_p),
       .tm      (mode[index]),
       .sdi     (sdi),
+      .cnv     (cnv[index]),
       .smp     (smp),
       .clkc    (clkc),
       .drive_p (drive_p),
@@ -64,8 +68,8 @@ module logic_reset;
   endfunction
 
   function automatic string instance_name(input int index);
-    if (index == SEQUENCE) return "walking through the modes";
-    return $sformatf("in mode %b", mode[index]);
+    if (index == SEQUENCE) return "walking through the modes with cnv at random";
+    return $sformatf("in mode %b with cnv held %0d", mode[index], cnv[index]);
   endfunction
 
   // ten samples a clock, none on an edge
@@ -99,7 +103,10 @@ module logic_reset;
     mode[1] = 2'b01;
     mode[2] = 2'b10;
     mode[3] = 2'b11;
+    mode[4] = 2'b00;
+    mode[5] = 2'b01;
     mode[SEQUENCE] = 2'b00;
+    cnv[SEQUENCE-1:0] = 6'b001111;
 
     // power up with every flop unknown and reset asserted before the first clock edge, so a flop
     // that reset misses cannot be cleared by clocking in an unknown reset

@@ -12,7 +12,7 @@ module tb_sar_logic;
   logic smp, clkc, dv, sdo;
 
   sar_logic dut (
-    .clk(clk), .rst_n(rst_n), .comp_p(comp_p), .comp_n(~comp_p), .tm(2'b00), .sdi(1'b0),
+    .clk(clk), .rst_n(rst_n), .comp_p(comp_p), .comp_n(~comp_p), .tm(2'b00), .sdi(1'b0), .cnv(1'b1),
     .smp(smp), .clkc(clkc), .drive_p(drive_p), .drive_n(drive_n), .dout(dout), .dv(dv), .sdo(sdo)
   );
 

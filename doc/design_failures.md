@@ -260,3 +260,69 @@ clone of 503025d, with only documents changed, took 28.5 minutes: the same work 
 minutes against 169, and the agreement bench started at 11.1 minutes. A clean clone of 9ba3783
 took 29.3 minutes (184 CPU minutes; spec 22.2, faults 2.7), with the agreement bench at 10.5 to
 11.7 minutes a corner.
+
+## Power against rate
+
+**The power testbench read 5.53 uW of analog power where its record holds 3.77 uW.** The average
+was taken on a fixed grid of 20001 points, 2 ns apart over the eight conversions, which steps over
+the current spikes of the drivers and the comparator, so the figure depended on where the grid
+fell. Integrated over the simulator's own time points, the record of the last CI run at tt gives
+2.80 uW from vdd and 0.97 uW from vref, against 4.51 and 1.02 uW on the grid. The average is now
+taken over the saved points themselves. The earlier comparisons of step and integration method
+(Testbench steps, above) were read through the same grid. Averaged exactly, a 2 ns step limit
+reads 3.778 uW against 3.781 uW at 0.5 ns (tt, same deck), with 40% fewer time points. The
+testbench keeps its 0.5 ns step.
+
+**The bridge node reached 1.607 V at ff when the converter entered idle.** At the boundary the
+drivers return every bottom plate to vref. In free-running operation smp rises on the same edge,
+and the node's excursion of the next few nanoseconds (about 1.57 V at tt) falls outside the hold
+phase that the converter testbench judges. Entering idle, smp stays low, and the same excursion
+lies inside hold: 1.560 V at tt, 1.540 V at ss and 1.607 V at ff against the 1.6 V of the
+bridge_node_high row, after which the node settles at 1.50 V for the whole gap. The excursion is a
+kick through the LSB array: the plates rising together lift the floating node, and a plate held
+at vref by its small driver follows it (one reached 2.23 V at ff) until the driver pulls it back.
+The logic now keeps the driver inputs through idle and clears them at the edge that starts
+sampling, where the reset switch holds the bridge node, as in free-running operation.
+
+## Gated logic
+
+**Gating alone left the logic at 36.8 uW at 200 kS/s against 15 uW.** With every register behind
+a gate as first written, report_power gave 9.4 uW sequential, 18.5 uW combinational and 8.9 uW
+clock. The binary bit index and the step counter drove the 192 inputs of the weight multiplexer
+through four buf_12, 4.3 uW on their own, and the tree builder again used clkbuf_4 and added dummy
+loads. One-hot decision selects, the rounding half LSB folded into the start value, one
+add-or-subtract adder, and a tree of clkbuf_1 and clkbuf_2 without dummy loads gave 27.3 uW.
+
+**The raw and driver flops were clocked in all thirteen steps of the SAR gate.** Each takes one
+decision a conversion. Split into three groups of four decisions, each clocked in its own steps
+and at the boundary, and with the comparator, decision, dout and sdo gates below the sequence gate,
+the sequential part fell from 9.2 to 7.0 uW and idle from 3.8 to 3.1 uW.
+
+**A hold placed ahead of the read-out multiplexer was moved behind it by synthesis.** The
+multiplexer's select then followed the step counter in every mode. The held index is now kept as
+a net.
+
+**The tree builder put three buffers on every gated clock, even on a net of ten flops.** Building
+trees only on the free clock and the staging, bank and count clocks took the clock part from 7.0
+to 5.6 uW and the logic to 24.8 uW.
+
+**The accumulator drew more than the rest of the logic.** Its 21 flops were clocked thirteen
+times a conversion, and its adder switched twice a step, once for the new weight at the edge and
+once for the comparator's decision 25 ns after the rise. Computing the code combinationally from
+the raw register and the bank took the logic from 24.8 to 14.3 uW (combinational 12.2 to 5.2,
+sequential 7.0 to 4.3), but it drops the weight multiplexer and the accumulator that the
+specification names, so it was taken out again. The accumulator now adds each decision in the step
+after it, from the raw register, so its adder's inputs move once a step, at the clock edge. On the
+same flow settings the accumulator as first gated gave 27.2 uW and the one-step-late accumulator
+23.5 uW (sequential 6.8, combinational 11.9, clock 4.8). The 15 uW target stays missed after these
+three attempts, and its best figure is in the pending list.
+
+**The free clock ran across the die to the staging and bank gates.** They sit among their 192
+flops each, and in idle the free clock's two leaf nets carried 30 fF of wire each. With the
+staging, count and bank gates below one load gate and clkbuf_1 at the roots, idle fell from 3.3
+to 2.1 uW and 200 kS/s from 14.3 to 12.9 uW.
+
+**A clock buffer written into the RTL at the root of the free clock disappeared in the flow.**
+The flow's buffer removal before global placement took it out and left the clk port to drive the
+free clock, whose switching the power report then leaves out, so idle read 1.35 uW. The tree
+builder keeps the free clock's tree.

@@ -81,9 +81,66 @@ and each decision's mean common mode.
 | inl_lsb, dnl_lsb | largest end-point INL and DNL from the code-density record |
 | offset_lsb | the solver's offset term from the 4096-sample record, before any correction |
 | sndr_noiseless_db | sndr_db with kT/C and comparator noise off |
+| stress_sndr_4096_db, stress_sndr_128_db | SNDR of the stressed array with the weights fitted to its own 4096- or 128-sample record |
+| stress_sndr_db | the lower of stress_sndr_4096_db and stress_sndr_128_db, held by the row stress_calibration |
+| stress_sndr_reset_weights_db | SNDR of the stressed array with the reset weights |
+| stress_parasitic_p_ff, stress_parasitic_n_ff, stress_unit_sigma_pct | capacitance added to each bridge node, and the mismatch of one unit |
 
 The comparator's noise is a .noise estimate, not a periodic noise analysis, and the model takes
 it as white and independent from one decision to the next.
+
+## Stressed array
+
+The drawn array comes so close to its reset weights that calibration changes its SNDR by 0.4 dB
+at most (table below). Each run of the model bench therefore also converts a stressed copy of its
+array, so that one row shows calibration recovering an error that the reset weights do not know.
+The stress is applied to the parameters from the block simulations (model/stress.py), never to
+the circuit:
+
+- Each bridge node gets 20% of its LSB array (63 units) more capacitance to ground, 213 fF at tt,
+  251 fF at ss and 180 fF at ff.
+- Every capacitor, the bridge and the termination included, is off by a Gaussian draw with a sigma
+  of 1% for one unit and 1%/sqrt(n) for n units. The p and n sides draw independently from a
+  generator seeded by the run's seed and a fixed stream, so a sample has the same array at every
+  corner.
+
+The bridge network is read back from the measured couplings, with the unit taken from the MSB
+array and a bridge of two units. An LSB capacitor reaches the top plate with the fraction
+Cb / (Cb + Cpl) of its size, where Cpl is all that the bridge node holds besides the bridge, so the
+added parasitic dCpl scales the five LSB couplings by
+
+    (Cb + Cpl) / (Cb + Cpl + dCpl)
+
+which is 0.831 to 0.833 at the three corners. The parasitic raises CT by the change of Cb in
+series with Cpl, 0.16 to 0.21 fF. W5 to W1 fall to about 0.83 of their reset values, well inside
+the solver's band of 0.55 to 1.30.
+
+The stressed array converts the score record with the reset weights and the tester's sine in
+4096- and 128-sample records, which the solver fits, and then the score record with each set of
+fitted weights. It adds two model runs and no block simulation or code-density record, and a run
+at tt took 230 CPU seconds against 223 without it. The row stress_calibration holds the lower
+of the two calibrated figures to at least 58 dB.
+
+| corner | sample | stress_sndr_4096_db | stress_sndr_128_db | stress_sndr_reset_weights_db | sndr_db | sndr_reset_weights_db |
+|---|---|---|---|---|---|---|
+| tt | 1 | 59.92 | 59.80 | 49.72 | 59.57 | 59.54 |
+| tt | 2 | 59.84 | 59.67 | 49.62 | 59.57 | 59.51 |
+| tt | 3 | 59.95 | 59.91 | 49.34 | 59.61 | 59.59 |
+| ss | 1 | 60.07 | 60.00 | 49.52 | 59.85 | 59.46 |
+| ss | 2 | 60.07 | 59.97 | 49.39 | 59.87 | 59.52 |
+| ss | 3 | 60.01 | 59.95 | 49.19 | 59.72 | 59.81 |
+| ff | 1 | 59.45 | 59.28 | 49.97 | 59.05 | 58.91 |
+| ff | 2 | 59.27 | 59.25 | 49.91 | 59.12 | 58.91 |
+| ff | 3 | 59.34 | 59.19 | 49.48 | 59.03 | 59.08 |
+
+These are from `signoff sim` of the model bench at tt, ss and ff, mismatch samples 1 to 3, on
+24 December 2026. The reset weights lose 9 to 11 dB on the stressed array, and calibration brings
+it back above the unstressed array's own figure. The parasitic alone does that, because smaller
+W5 to W1 leave finer steps below the output's LSB. Repeated on the block results of tt sample 1
+with the 4096-sample weights, the stressed array scored 59.64 dB with no stress, 59.83 dB with the
+parasitic alone and 60.15 dB with twice the parasitic and the mismatch, and with every noise
+source off it scored 59.88 dB with no stress and 60.27 dB with the parasitic alone. The mismatch
+alone took the reset weights to 56.6 dB and the parasitic alone to 50.4 dB.
 
 ## Agreement with the transistors
 

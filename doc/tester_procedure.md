@@ -14,6 +14,7 @@ reported but is never corrected.
 | quantity | value |
 |---|---|
 | clock | 4 MHz, 20 clocks a conversion, so fs = 200 kS/s |
+| cnv | held high, so the converter runs at fs |
 | reference | 1.5 V |
 | input common mode | 0.75 V |
 | sine frequency | 29/128 of fs, 45.3125 kHz (`--frequency 0.2265625`) |
@@ -21,7 +22,9 @@ reported but is never corrected.
 | record | 128 consecutive conversions (70 as a stretch) |
 
 The generator must be locked to the converter's clock. The fit takes the frequency as exact, and
-a 100 ppm error already leaves a residual beyond the solver's bound on 128 samples.
+a 100 ppm error already leaves a residual beyond the solver's bound on 128 samples. For the same
+reason cnv must stay high while a record is taken. The fit places each word at its conversion
+number, so an idle gap within the record would shift the phase of every later word.
 
 We chose 29/128 for short records. The numerator is odd, so each of the 128 conversions sees its
 own phase, and the first 70 of them are 70 distinct phases spread over the cycle. A frequency of
@@ -38,8 +41,8 @@ weight_sum row of the sign-off run), so no word clips.
 
 ## Sequence
 
-1. Power the part, hold rst_n low, then release it with tm = 00 and the clock running. The first
-   conversion after reset is flagged invalid (dv stays low).
+1. Power the part, hold rst_n low, then release it with tm = 00, cnv high and the clock running.
+   The first conversion after reset is flagged invalid (dv stays low).
 2. Apply the sine and let it settle.
 3. Set tm = 01. Each conversion's twelve raw bits leave on sdo, D11 first, during the next
    conversion. The first word after tm changes is discarded, because tm may change in the middle
