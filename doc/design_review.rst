@@ -232,9 +232,9 @@ bring it.
      - Each run of the model bench also converts a stressed copy of its array: 20% of the LSB
        array more capacitance to ground on each bridge node and a unit mismatch of 1% (1%/sqrt(n)
        for n units), drawn with fixed seeds and applied to the couplings and CT that the block
-       simulations give, never to the circuit. The reset weights score 49.2 to 50.0 dB on it, and
-       the weights fitted to its own 4096- and 128-sample records 59.19 to 60.07 dB (signoff sim of
-       the model bench at tt, ss and ff, samples 1 to 3).
+       simulations give, never to the circuit. In the clean-clone CI of eb32985 the reset weights
+       score 49.2 to 50.1 dB on it, and the weights fitted to its own 4096- and 128-sample records
+       59.19 to 60.00 dB.
      - Row stress_calibration (the lower of the two calibrated figures, at least 58 dB at tt, ss
        and ff over three draws), with stress_sndr_reset_weights_db printed beside it. Real-number
        model, section Stressed array.
@@ -247,9 +247,12 @@ bring it.
    * - R4-5
      - The routed logic draws about 39 uW of the 43 uW total, whatever the conversion rate.
      - caps margin
-     - Clock each register only in the steps where it works, and let the converter idle between
-       conversions.
-     - Not built yet; it is listed in the pending list under logic_gating and cnv_input.
+     - Every register outside six capture flops sees the clock through the kit's gating cell in
+       the steps where it changes, the accumulator adds each decision in the step after it from
+       the raw register, and cnv lets the converter idle between conversions (SAR logic).
+     - The power testbench prints the routed logic's power from the VCD of the routed netlist with
+       its sequential, combinational and clock parts, against the 15 uW target, which is still
+       missed and stands in the pending list as logic_power_target.
    * - R4-6
      - CI took about 177 CPU minutes, near the 120-minute limit on a two-core machine, and each drawn
        block adds DRC, LVS, extraction and its own bench. The agreement bench spent half of each
@@ -265,14 +268,23 @@ bring it.
      - Gating every register but the synchroniser, the cnv flop and the counter in idle leaves dv
        high for thousands of clocks and stops a weight load made in idle.
      - breaks operation
-     - dv is clocked at the boundary and the edge after it, and the load path follows load_q.
-     - Not built yet (logic_gating, cnv_input in the pending list).
+     - dv is clocked at the boundary and the edge after it, the tm and sdi capture flops stay on
+       the free-running clock, and the staging register and bit counter follow load_q whatever
+       cnv does. A load commits at the first edge after tm leaves 10 that finds step 19, in idle
+       too.
+     - The logic bench: one conversion then 200 idle clocks with dv high for exactly one clock, a
+       192-bit load in idle followed by a conversion checked against the new weights, 191- and
+       193-bit loads in idle both discarded, and reset held with cnv low for 1000 clocks followed
+       by a flagged first conversion. The reset test holds one instance at cnv low.
    * - R5-2
      - An 18-bit accumulator wraps with weights of 0xFFFF.
      - fails the logic bench row
-     - The accumulator is 21 bits signed with no saturation.
-     - Not built yet (logic_gating in the pending list). The present accumulator saturates, and
-       the logic bench's largest-weight checks hold it.
+     - The accumulator is 21 bits signed with no saturation, and dout keeps its clip.
+     - The logic bench's largest-weight checks, and a one-bit-late load of the reset weights with a
+       ramp input, where every code must be the clipped full-width sum (24 of its sums lie beyond
+       18 bits). The ramp's codes are not monotonic, because the late weights are not, so the
+       bench prints the falls as a listed miss, and the pending list holds it as
+       logic_ramp_monotonic.
    * - R5-3
      - The estimated wires between blocks sat only in sar_adc.spice, while five testbenches join
        the blocks themselves, so the weights bench would not see the top-plate wires, a gain
@@ -289,10 +301,15 @@ bring it.
    * - R5-4
      - Reading cnv directly at a boundary turns a pulse every 20 clocks into 100 kS/s.
      - breaks operation
-     - Every start comes from the cnv flop.
-     - Not built yet (cnv_input in the pending list).
+     - Every start comes from the cnv flop: at step 19 with the flop at 1 the next falling edge
+       begins sampling.
+     - The logic bench with one-clock pulses at periods of 20, 21, 33 and 4000 clocks, where the
+       dv count equals the pulse count and smp rises exactly one clock after each edge that saw
+       cnv.
    * - R5-5
      - Power at a rate counted the idle floor twice.
      - misstates a figure
      - Energy a conversion is the power at 200 kS/s less the idle power, over 200 kS/s.
-     - Not built yet (power_rate in the pending list).
+     - The power testbench prints idle power, energy a conversion and the computed line. `make
+       power_rate` measured cnv every 40 clocks once on transistors, outside CI, against the line
+       (Datasheet, section Power against rate).

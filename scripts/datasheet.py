@@ -105,7 +105,11 @@ RATE_CURVE = "datasheet_rate.png"
 
 # what the power bench prints at tt for power against rate, and the points of its computed line
 POWER_PARTS = ("vdd_uw", "vref_uw", "analog_uw", "logic_uw", "total_uw", "idle_vdd_uw", "idle_vref_uw",
-               "idle_analog_uw", "idle_logic_uw", "idle_uw", "energy_pj")
+               "idle_analog_uw", "idle_logic_uw", "idle_uw", "energy_pj",
+               "logic_sequential_uw", "logic_combinational_uw", "logic_clock_uw",
+               "idle_logic_sequential_uw", "idle_logic_combinational_uw", "idle_logic_clock_uw")
+# The routed logic before clock gating, measure.logic_power at tt on the routed netlist of 654e758.
+LOGIC_BEFORE = {"total": 39.77, "sequential": 13.90, "combinational": 16.55, "clock": 9.32}
 LINE_POINTS = ((100, "100 S/s", "rate_100_uw"), (1e3, "1 kS/s", "rate_1k_uw"), (10e3, "10 kS/s", "rate_10k_uw"),
                (100e3, "100 kS/s", "rate_100k_uw"), (200e3, "200 kS/s", "rate_200k_uw"))
 # what the intermediate-rate deck of `make power_rate` prints
@@ -759,6 +763,18 @@ def rate_text(power, figures, rate_folder, output_folder, partial):
         f"| idle, clock running | {figures['idle_analog_uw']:.3g} | {figures['idle_vdd_uw']:.3g} | "
         f"{figures['idle_vref_uw']:.3g} | {figures['idle_logic_uw']:.3g} | {figures['idle_uw']:.3g} |",
         "",
+        "The routed logic's parts, before clock gating (the routed netlist of 654e758, measured by "
+        "measure.logic_power at tt) and now:",
+        "",
+        "| routed logic | total (uW) | sequential (uW) | combinational (uW) | clock (uW) |",
+        "|---" * 5 + "|",
+        f"| 200 kS/s, before gating | {LOGIC_BEFORE['total']:.4g} | {LOGIC_BEFORE['sequential']:.4g} | "
+        f"{LOGIC_BEFORE['combinational']:.4g} | {LOGIC_BEFORE['clock']:.3g} |",
+        f"| 200 kS/s | {figures['logic_uw']:.3g} | {figures['logic_sequential_uw']:.3g} | "
+        f"{figures['logic_combinational_uw']:.3g} | {figures['logic_clock_uw']:.3g} |",
+        f"| idle | {figures['idle_logic_uw']:.3g} | {figures['idle_logic_sequential_uw']:.3g} | "
+        f"{figures['idle_logic_combinational_uw']:.3g} | {figures['idle_logic_clock_uw']:.3g} |",
+        "",
         f"The energy a conversion is (power at 200 kS/s - idle power) / 200 kS/s, {figures['energy_pj']:.3g} pJ. "
         "Power at a rate R is computed as idle power + R x energy a conversion, which meets the power at "
         "200 kS/s at that rate.",
@@ -793,6 +809,40 @@ def rate_text(power, figures, rate_folder, output_folder, partial):
     else:
         raise DatasheetError(f"{RATE_CURVE} is missing in {shown(output_folder)}; run scripts/plots.py first")
     return "\n".join(parts)
+
+
+def stress_section(runs, partial):
+    """The stressed array's SNDR with the reset weights and calibrated, over every model run."""
+    run = next((run for run in runs if os.path.isdir(os.path.join(run.folder, "spec", "model"))), None)
+    if run is None:
+        if not partial:
+            raise DatasheetError("no run holds the model bench")
+        return "These runs hold no model bench."
+    base = os.path.join(run.folder, "spec", "model")
+    names = ("stress_sndr_reset_weights_db", "stress_sndr_4096_db", "stress_sndr_128_db", "stress_sndr_db")
+    figures = {name: [] for name in names}
+    for where in sorted(os.listdir(base)):
+        for name in names:
+            value = printed(os.path.join(base, where), name)
+            if value is None:
+                raise DatasheetError(f"{shown(os.path.join(base, where))}: {name} is not printed")
+            figures[name].append(value)
+    if not figures[names[0]]:
+        raise DatasheetError(f"{shown(base)} holds no model run")
+    count = len(figures[names[0]])
+    return "\n".join([
+        "Each run of the model bench also converts a stressed copy of its array: the bridge node carries 20% "
+        "of the LSB array more capacitance to ground and every capacitor a unit mismatch of 1% (fixed seeds), "
+        "applied to the model's parameters only (Real-number model, section Stressed array). The reset weights "
+        "do not know this error, and the weights that the solver fits to the stressed array's own records "
+        f"recover it. Over the {count} model runs of {run.label}:",
+        "",
+        "| weights | SNDR, min (dB) | SNDR, max (dB) |",
+        "|---|---|---|",
+        f"| reset weights | {min(figures[names[0]]):.2f} | {max(figures[names[0]]):.2f} |",
+        f"| fitted to 4096 samples | {min(figures[names[1]]):.2f} | {max(figures[names[1]]):.2f} |",
+        f"| fitted to 128 samples | {min(figures[names[2]]):.2f} | {max(figures[names[2]]):.2f} |",
+    ])
 
 
 def power_section(runs, rate_folder, output_folder, partial):
@@ -951,6 +1001,10 @@ def document(adc_runs, blocks, lines, output_folder, partial, rate_folder=None):
         "## Power against rate",
         "",
         power_section(adc_runs, rate_folder, output_folder, partial),
+        "",
+        "## Calibration on a stressed array",
+        "",
+        stress_section(adc_runs, partial),
         "",
         "## Curves",
         "",

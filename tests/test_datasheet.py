@@ -409,9 +409,20 @@ rate_1k_uw = 1.065
 rate_10k_uw = 1.65
 rate_100k_uw = 7.5
 rate_200k_uw = 14
+logic_sequential_uw = 3.5
+logic_combinational_uw = 4.5
+logic_clock_uw = 1.5
+idle_logic_sequential_uw = 0.25
+idle_logic_combinational_uw = 0.05
+idle_logic_clock_uw = 0.25
 """
 AREAS = {"sar_cdac": 10866.32325, "sar_comparator": 602.775, "sar_bootstrap": 1404.5, "sar_dac_driver": 9.9803,
          "sar_range_driver": 283.9245}
+
+
+def stress_log(reset, fitted_4096, fitted_128):
+    return (f"stress_sndr_reset_weights_db = {reset}\nstress_sndr_4096_db = {fitted_4096}\n"
+            f"stress_sndr_128_db = {fitted_128}\nstress_sndr_db = {min(fitted_4096, fitted_128)}\n")
 
 
 def write_every_run(tmp_path, reports=None):
@@ -438,6 +449,8 @@ def write_every_run(tmp_path, reports=None):
         (spec / "table.md").write_text(TABLE_TOP)
         if name == "sar_adc":
             (spec / "power" / "tt" / "post.log").write_text(POWER_LOG)
+            for index, model in enumerate(sorted((spec / "model").iterdir())):
+                (model / "post.log").write_text(stress_log(49.5 + index, 59.5 - index, 59.0 + index))
         report = {"name": name, "verdict": "PASS", "figures": {}, "checks": {}}
         if name in AREAS:
             report["figures"][f"{name}.area_um2"] = AREAS[name]
@@ -653,6 +666,9 @@ def test_power_against_rate_comes_from_the_power_run(tmp_path):
     assert "| 200 kS/s | 4.5 | 3.5 | 1 | 9.5 | 14 |" in power
     assert "| idle, clock running | 0.45 | 0.4 | 0.05 | 0.55 | 1 |" in power
     assert "/ 200 kS/s, 65 pJ." in power
+    assert "| 200 kS/s, before gating | 39.77 | 13.9 | 16.55 | 9.32 |" in power
+    assert "| 200 kS/s | 9.5 | 3.5 | 4.5 | 1.5 |" in power
+    assert "| idle | 0.55 | 0.25 | 0.05 | 0.25 |" in power
     assert "| 1 kS/s | 1.06 |" in power and "| 200 kS/s | 14 |" in power
     assert "signoff run signoff/sar_adc.toml, bench power" in power
     assert "no measured point" in power
@@ -708,3 +724,29 @@ def test_rate_curve_is_drawn(tmp_path):
     path = tmp_path / "rate.png"
     plots.draw_rate(values, {"rate_ksps": 100.0, "total_uw": 7.6}, str(path))
     assert 0 < path.stat().st_size < 100_000
+
+
+# the stressed array
+
+def stress_part(text):
+    return text.split("## Calibration on a stressed array")[1].split("\n## ")[0]
+
+
+def test_stress_figures_span_every_model_run(tmp_path):
+    folders, output = write_every_run(tmp_path)
+    models = sorted(os.listdir(os.path.join(folders["sar_adc"], "spec", "model")))
+    last = len(models) - 1
+    part = stress_part(generate(folders, output))
+    assert f"Over the {len(models)} model runs" in part
+    assert f"| reset weights | 49.50 | {49.5 + last:.2f} |" in part
+    assert f"| fitted to 4096 samples | {59.5 - last:.2f} | 59.50 |" in part
+    assert f"| fitted to 128 samples | 59.00 | {59.0 + last:.2f} |" in part
+
+
+def test_a_model_run_without_stress_figures_fails(tmp_path):
+    folders, output = write_every_run(tmp_path)
+    model = sorted(os.listdir(os.path.join(folders["sar_adc"], "spec", "model")))[0]
+    with open(os.path.join(folders["sar_adc"], "spec", "model", model, "post.log"), "w") as handle:
+        handle.write("stress_sndr_reset_weights_db = 49.5\n")
+    with pytest.raises(datasheet.DatasheetError, match="stress_sndr_4096_db is not printed"):
+        generate(folders, output)

@@ -6,7 +6,9 @@ conversion) and a 1.5 V reference from the bench, so full scale is ±1.5 V diffe
 0.75 V common mode. The array is a 6+6 split CDAC whose bridge is twice its ideal value. That
 redundancy lets a least-squares fit of twelve bit weights, made once at production test, remove
 the bridge error and the capacitor mismatch, and the logic forms every output as a weighted sum of
-the twelve raw decisions.
+the twelve raw decisions. A conversion starts on the cnv input, so the converter runs at any rate
+up to 200 kS/s and idles between conversions, and each register of the logic sees the clock only
+in the steps in which it changes.
 
 ## Block diagram
 
@@ -23,6 +25,7 @@ the twelve raw decisions.
                                                  ▲                                                 │             │
                          20 x sar_dac_driver + 2 x sar_range_driver (C6) ◄─ kit buffers ◄─ D/A ◄───┤             │
   clk ─► kit clock buffer ─► A/D ────────────────────────────────────────────────────────────────►│             ├─► dout9..0, dv
+  cnv, rst_n, tm1, tm0, sdi ─► kit buffers ─► A/D ──────────────────────────────────────────────►│             ├─► sdo
                                                                                                    └─────────────┘
 ```
 
@@ -31,8 +34,8 @@ belong to the co-simulated logic, so no ideal element stands between two analog 
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of 673bbd3 with an empty HOME (27.0 minutes
-and 138.9 CPU minutes on 8 cores): `signoff run signoff/sar_adc.toml -j 8` and `signoff run
+The figures below come from `.ci/run` on a clean clone of eb32985 with an empty HOME (26.0 minutes
+and 135.0 CPU minutes on 8 cores): `signoff run signoff/sar_adc.toml -j 8` and `signoff run
 signoff/NAME.toml -j 1` for each drawn block, all six ending SIGNOFF PASS. Every analog block is
 drawn in Magic (doc/layout.md), and every testbench simulates the blocks' capacitance-only
 extractions, so the column "netlist" says "extracted core" where a bench holds all five. The top
@@ -52,11 +55,11 @@ doc/datasheet.md gives every row with its minimum, typical and maximum, from the
 | switch_sfdr, held value at the last decision | at least 70 dB | 101.6 dB | extracted core | ss at 85 C, switch |
 | comparator_decision, 0.5 mV, vcm 0 to 0.8 V | at most 25 ns | 23.4 ns worst, at vcm 0.8 V | extracted comparator | ss, comparator |
 | comparator_noise, vcm 0 to 0.8 V, a .noise and kT/C estimate | at most 0.5 mV | 0.428 mV worst (ff, vcm 0), 0.270 tt | extracted comparator | tt, ss, ff, comparator_noise |
-| power, analog plus routed logic at 200 kS/s | at most 60 uW | 45.3 uW (analog 5.53, logic 39.77) | extracted core, routed logic | tt, power |
+| power, analog plus routed logic at 200 kS/s | at most 60 uW | 30.6 uW (analog 3.78, logic 26.84) | extracted core, routed logic | tt, power |
 | logic_bench, failed checks around the model | 0 | 0 | RTL | logic_bench |
 | logic_reset, unknown outputs after reset in Icarus | 0 | 0 | RTL | logic_reset |
 | logic_route, routing and antenna violations | 0 | 0 | routed logic | logic_flow |
-| logic_setup, logic_hold, slow and fast Liberty with a 5% derate | at least 0 ns | 7.40 ns setup, 0.092 ns hold | routed logic | logic_flow |
+| logic_setup, logic_hold, slow and fast Liberty with a 5% derate | at least 0 ns | 6.41 ns setup, 0.088 ns hold | routed logic | logic_flow |
 
 Each drawn block's own configuration holds its locked row on its extraction:
 
@@ -77,12 +80,14 @@ The project's own rows hold at every corner:
 
 | row | limit | result | netlist | corner, bench |
 |---|---|---|---|---|
+| stress_calibration, SNDR after calibration of an array with a bridge parasitic of +20% of the LSB array and 1% unit sigma, 3 samples | at least 58 dB | 59.19 dB worst (ff), 49.2 to 50.1 dB with the reset weights | model, extracted core | tt, ss, ff, model |
+| power_1ksps, idle power plus 1 kS/s times the energy a conversion (computed) | at most 2.5 uW | 2.45 uW | extracted core, routed logic | tt, power |
 | weight_sum, worse side, 3 mismatch samples | at least 512.5 LSB | 517.95 LSB worst (ff) | extracted core | tt, ss, ff, weights |
 | topplate_share, fixed top-plate capacitance over CT, 3 samples | at most 2% | 1.83% worst (ff), 1.62% tt | extracted core | tt, ss, ff, weights |
 | comparator_offset_change, vcm 0 against 0.05 V, 3 samples | at most 1.46 mV | 0.76 mV worst (ff) | extracted comparator | tt, ss, ff, comparator_offset |
 | reference_droop, vref error at a decision through the package | at most 0.1 LSB | 0.069 LSB worst (ss) | extracted core | tt, ss, ff, converter |
 | topplate_distortion, and the same over 3 samples | at most 0.18 mV | 0.031 mV worst (tt, 85 C) | extracted core | tt, ss, ff at -20 and 85 C, topplate_charge |
-| bridge_node_low, bridge_node_high in hold | -0.1 to 1.6 V | 0.385 to 1.506 V | extracted core | tt, ss, ff, converter |
+| bridge_node_low, bridge_node_high in hold, a 20 us idle gap included | -0.1 to 1.6 V | 0.385 to 1.506 V | extracted core | tt, ss, ff, converter |
 | bridge_node_headroom, below vdd through reset | at least 0 V | 0.161 V worst (ss) | extracted core | tt, ss, ff, converter |
 | first_conversion_flagged, comparator_sign | 0 | 0 | extracted core, extracted comparator | converter, comparator |
 
@@ -94,8 +99,37 @@ own configuration. The planted faults are cdac_centroid_slip (a unit of the arra
 lvs in sar_cdac), comparator_finger_strap (one input finger's drain on the wrong side, caught by
 lvs in sar_comparator), comparator_swapped_inputs (the comparator's inputs swapped at the top
 level, caught by levels_tt), topplate_wire_typo (the top-plate wire estimates typed as 20 fF,
-caught by model_inl) and logic_commit_early (a bank that commits after 191 bits, caught by
-logic_bench).
+caught by model_inl), logic_commit_early (a bank that commits after 191 bits, caught by
+logic_bench) and accumulator_enable_short (the accumulator's clock enable losing its last decision
+step, caught by logic_bench).
+
+Power follows the rate. A conversion starts on cnv, and between conversions the converter idles
+with the sampling switches open, the comparator in reset and every register of the logic that
+does not work held off the clock by the kit's gating cell (doc/logic.md). The power testbench of
+the same run prints, at tt:
+
+| figure | target | result |
+|---|---|---|
+| routed logic at 200 kS/s, sequential, combinational and clock | at most 15 uW | 26.84 uW (7.16, 15.07, 4.61), missed |
+| idle power, cnv low and the clock running, analog and logic | at most 2 uW | 2.31 uW (0.15, 2.15), missed |
+| energy a conversion, (power at 200 kS/s - idle power) / 200 kS/s | | 141.5 pJ |
+| power at 1 kS/s, computed from the two above | at most 2.5 uW | 2.45 uW, met (row power_1ksps) |
+
+Before gating the routed logic drew 39.77 uW (sequential 13.90, combinational 16.55, clock 9.32
+uW, measured on the routed netlist of 654e758). The analog part reads 3.78 uW against the 5.53 uW
+printed before, because the average is now taken over the simulator's own time points, where a
+fixed grid had read the current spikes unevenly. Both missed targets stand in `signoff/pending`
+with their attempts in doc/design_failures.md. One intermediate rate, cnv every 40 clocks
+(100 kS/s), was measured once on transistors at tt by `make power_rate` on the same clone: 16.60
+uW (analog 1.96, logic 14.64) against 16.46 uW on the computed line, 0.83% above it. The
+datasheet draws power against rate from 100 S/s to 200 kS/s.
+
+In idle the driver inputs keep the last conversion's decisions, and the edge that starts sampling
+returns the bottom plates to vref, as in free-running operation. Returning them on the way into
+idle, with smp low, lifted the floating bridge node to 1.607 V at ff, over the 1.6 V of
+bridge_node_high (doc/logic.md). The converter testbench holds a 20 us idle gap before its last
+level at every corner, and the level after it reads within the levels row (0.24, -0.76 and 1.24
+LSB at tt, ss and ff).
 
 Note that the comparator's schematic alone now reads 0.505 mV of noise at ff and vcm 0, over the
 0.5 mV row, because it lacks the drawn wiring that the extraction carries. The rows are judged on

@@ -314,8 +314,10 @@ sequential 7.0 to 4.3), but it drops the weight multiplexer and the accumulator 
 specification names, so it was taken out again. The accumulator now adds each decision in the step
 after it, from the raw register, so its adder's inputs move once a step, at the clock edge. On the
 same flow settings the accumulator as first gated gave 27.2 uW and the one-step-late accumulator
-23.5 uW (sequential 6.8, combinational 11.9, clock 4.8). The 15 uW target stays missed after these
-three attempts, and its best figure is in the pending list.
+23.5 uW (sequential 6.8, combinational 11.9, clock 4.8). The logic as committed, with the drivers
+held through idle, routed at 26.8 uW (combinational 15.1), so placement alone moves the figure by
+some 3 uW. The 15 uW target stays missed after these three attempts, and the figures are in the
+pending list.
 
 **The free clock ran across the die to the staging and bank gates.** They sit among their 192
 flops each, and in idle the free clock's two leaf nets carried 30 fF of wire each. With the

@@ -73,21 +73,24 @@ of every gating cell.
 
 The power is taken from report_power on the routed netlist at tt, with the activity of a
 gate-level simulation of that netlist (flow/sar_logic_activity_tb.sv) that checks every code it
-publishes. Before gating, the logic drew 39.77 uW at 200 kS/s (sequential 13.9, combinational
-15.5 and clock 9.3 uW, from the power bench of the clean-clone CI of 673bbd3). The figures below
-come from measure.logic_power on the routed netlist of this design, `make flow` of 24 December
-2026:
+publishes. Before gating, the logic drew 39.77 uW at 200 kS/s (sequential 13.90, combinational
+16.55 and clock 9.32 uW, measured in the same way on the routed netlist of 654e758). The figures
+below come from the routed netlist of the clean-clone CI of eb32985: the first and last rows from
+its power testbench, the middle one from measure.logic_power with cnv_period=40 on the same
+netlist.
 
 | activity | record | total (uW) | sequential | combinational | clock |
 |---|---|---|---|---|---|
-| cnv high, 200 kS/s | 16 conversions | 23.46 | 6.76 | 11.88 | 4.83 |
-| cnv pulsed every 40 clocks, 100 kS/s | 16 conversions | 13.09 | 3.91 | 5.99 | 3.19 |
-| idle, cnv low | 200 clocks | 2.43 | 0.98 | 0.01 | 1.45 |
+| cnv high, 200 kS/s | 16 conversions | 26.84 | 7.16 | 15.07 | 4.61 |
+| cnv pulsed every 40 clocks, 100 kS/s | 16 conversions | 14.65 | 4.12 | 7.58 | 2.94 |
+| idle, cnv low | 200 clocks | 2.15 | 0.98 | 0.01 | 1.17 |
 
 The 15 uW target at 200 kS/s is missed. The accumulator path (its 21 flops, the adder, the weight
-multiplexer and the step decoder with its buffers) draws about 11 uW of the 23.46 uW. Computing
-the code combinationally from the raw register and the bank reached 12.9 uW, but the specification
-asks for a weight multiplexer and one accumulator, so that design was not kept. The attempts are
+multiplexer and the step decoder with its buffers) draws about half of the total, and the step
+counter's bits, which fan out to the decision selects, are the busiest nets. Computing the code
+combinationally from the raw register and the bank reached 12.9 uW, but the specification asks for
+a weight multiplexer and one accumulator, so that design was not kept. An earlier routing of the
+same logic gave 23.5 uW, so the placement alone moves the figure by some 3 uW. The attempts are
 in the design failures. In idle the six capture flops draw 0.98 uW, and the gating latches on the
 free clock and the free clock's buffers and wires the rest. These are what the clock running at
 4 MHz in idle costs, so the 2 uW idle target is missed by the logic alone.

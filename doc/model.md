@@ -72,6 +72,11 @@ converted again. The SNDR of the same weights with every noise source off is pri
 result, as are the record lengths, the hits on both end codes, the noise used at each decision
 and each decision's mean common mode.
 
+The model takes commands one a line: `convert P N` converts one pair of input voltages, `load
+BITS` shifts a 192-bit word in through tm 10, and `idle N` after a conversion holds cnv low so
+that the next conversion starts exactly N clocks later. cnv is otherwise held high, as it is in
+every calibration record, so the records run at 200 kS/s.
+
 ## Figures
 
 | figure | meaning |
@@ -134,7 +139,7 @@ of the two calibrated figures to at least 58 dB.
 | ff | 3 | 59.34 | 59.19 | 49.48 | 59.03 | 59.08 |
 
 These are from `signoff sim` of the model bench at tt, ss and ff, mismatch samples 1 to 3, on
-24 December 2026. The reset weights lose 9 to 11 dB on the stressed array, and calibration brings
+24 December 2026, and the clean-clone CI of eb32985 gave the same figures to the second decimal. The reset weights lose 9 to 11 dB on the stressed array, and calibration brings
 it back above the unstressed array's own figure. The parasitic alone does that, because smaller
 W5 to W1 leave finer steps below the output's LSB. Repeated on the block results of tt sample 1
 with the 4096-sample weights, the stressed array scored 59.64 dB with no stress, 59.83 dB with the
