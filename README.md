@@ -190,16 +190,17 @@ make test
 `.ci/run` draws every block and starts `signoff run` on each block's configuration at a lower
 priority, then calls `make -j 4 all test` (logic, model, layouts, extractions, reset weights, the
 routed logic, and the tests beside them), runs `signoff run` whole on signoff/sar_adc.toml, and
-prints its own CPU time at its end. On 8 cores a clean clone of 673bbd3 took 27.0 minutes and 138.9
-CPU minutes: about 5.4 minutes to build and test (the flow, on two threads, 312 s), 16.4 for the
-converter's spec check and 5.3 for its planted faults. Most of the CPU time goes to the model
-bench's twelve runs (38 minutes, the comparator noise searches the largest part), the agreement
-bench (20), the converter testbench (14), the power testbench (9), the model fault (9) and the
-three switch runs (14 in all). On a two-core machine the same work comes to about 70 minutes. A
-later clean clone, of 4b7c99f (documents, and the drivers' scripts sharing their drawing
-procedures with the same extractions), gave every figure again in 25.9 minutes and 133.3 CPU
-minutes, and one of c4c7974 in 27.4 minutes and 144.1 CPU minutes, so the margin under 150 CPU
-minutes is small on a slower machine.
+prints its own CPU time at its end. On 8 cores a clean clone of eb32985 took 26.0 minutes and 135.0
+CPU minutes, and one of 5d9114d (documents and the datasheet generator) 24.8 minutes and 131.4 CPU
+minutes with identical figures: about 5 minutes to build and test (the flow, on two threads, 270
+s), 15.1 for the converter's spec check and 5.0 for its planted faults. A sampler of every
+process's CPU time during the second run put most of it in the model bench's twelve runs (36.5
+minutes, the stressed array included), the agreement bench (18.3), the converter testbench (14.5,
+its 20 us idle gap included), the power testbench (8.4), the model fault (8.2), the flow (6.6),
+the comparator noise searches (6.5), the top-level swapped-inputs fault (4.9) and the three switch
+runs (13.7 in all). On a two-core machine the same work comes to about 70 minutes, and the margin
+under 150 CPU minutes is small on a slower machine. `make power_rate`, outside CI, measures power
+with cnv pulsed every 40 clocks on transistors (about 8 CPU minutes).
 After all six runs, `make datasheet` regenerates doc/datasheet.md, its curves and the layout
 pictures from them. While
 designing, run one bench at one corner, for example
